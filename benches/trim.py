@@ -1,0 +1,29 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from sentad import bench, measure
+
+
+def run(setup, session, figure):
+    search = bench.Trials(session, setup, search=True)
+    codes = search.trim()
+    for stage, code in enumerate(codes):
+        figure(f"code{stage + 1}", code)
+
+    corner = bench.Trials(session, setup)
+    trimmed = corner.thresholds(codes)
+    untrimmed = corner.thresholds([bench.MID_CODE] * len(codes))
+    for stage, target in enumerate(bench.TARGETS):
+        figure(f"thr{stage + 1}_err_pct", measure.error_pct(trimmed[stage], target))
+    for stage, target in enumerate(bench.TARGETS):
+        figure(f"thr{stage + 1}_untrimmed_err_pct", measure.error_pct(untrimmed[stage], target))
+    bench.log(f"trimmed thresholds {', '.join(f'{value:.4f}' for value in trimmed)} V; at code 8 {', '.join(f'{value:.4f}' for value in untrimmed)} V")
+    bench.log(f"{search.count + corner.count} trials")
+
+    figure("function_errors", bench.function_errors(session, setup, codes))
+
+
+if __name__ == "__main__":
+    sys.exit(bench.main(run))

@@ -1,0 +1,174 @@
+"""Measurements on trial results: thresholds, trim codes, thermometer codes and gate shares."""
+
+import bisect as _bisect
+import math
+
+
+class MeasureError(ValueError):
+    """An input to a measurement is missing, empty or not a finite number."""
+
+
+def _finite(value, what):
+    if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MeasureError(f"{what} is {value!r}, not a finite number")
+    return float(value)
+
+
+def _waveform(times, values, what):
+    if not times or not values:
+        raise MeasureError(f"{what} is empty")
+    if len(times) != len(values):
+        raise MeasureError(f"{what} has {len(values)} values for {len(times)} time points")
+    for index, (time, value) in enumerate(zip(times, values)):
+        _finite(time, f"time point {index} of {what}")
+        _finite(value, f"value {index} of {what}")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError(f"the time points of {what} are not in order")
+
+
+def value_at(times, values, time, what="the waveform"):
+    """Linear interpolation of a waveform at one time inside its span."""
+    _waveform(times, values, what)
+    time = _finite(time, "the time asked for")
+    if not times[0] <= time <= times[-1]:
+        raise MeasureError(f"{what} spans {times[0]:.4g} s to {times[-1]:.4g} s, not {time:.4g} s")
+    return _at(times, values, time)
+
+
+def _at(times, values, time):
+    index = _bisect.bisect_left(times, time)
+    if times[index] == time:
+        return values[index]
+    before, after = index - 1, index
+    share = (time - times[before]) / (times[after] - times[before])
+    return values[before] + share * (values[after] - values[before])
+
+
+# threshold search
+
+def bisect_threshold(sets, low, high, steps):
+    """Bisect the smallest amplitude at which sets(amplitude) is true, taking low as clear and high as set.
+
+    Returns the midpoint of the final bracket and the bracket itself. Exactly steps trials are run.
+    """
+    low, high = _finite(low, "the lower bracket end"), _finite(high, "the upper bracket end")
+    if not low < high:
+        raise MeasureError(f"the bracket {low:g} to {high:g} is empty")
+    if not isinstance(steps, int) or steps < 1:
+        raise MeasureError(f"a bisection needs a whole number of steps, not {steps!r}")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if sets(middle):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high), (low, high)
+
+
+def error_pct(value, target):
+    value, target = _finite(value, "the threshold"), _finite(target, "the target")
+    if target == 0:
+        raise MeasureError("a target of zero has no relative error")
+    return 100.0 * (value - target) / target
+
+
+# trim search
+
+def nearest_code(sets_at_target, threshold_between, target, codes=16, span=0.25):
+    """The trim code whose threshold is nearest the target, for thresholds that rise with the code.
+
+    sets_at_target(code) runs one pulse at the target amplitude. threshold_between(code, low, high)
+    bisects that code's threshold inside a bracket. The boundary code comes from a bisection over
+    the codes, then only its two neighbours around the target are measured.
+    """
+    target = _finite(target, "the target")
+    if target <= 0:
+        raise MeasureError("the target must be positive")
+    passing, failing = -1, codes
+    while failing - passing > 1:
+        middle = (passing + failing) // 2
+        if sets_at_target(middle):
+            passing = middle
+        else:
+            failing = middle
+    if passing < 0:
+        return 0, {}
+    if failing >= codes:
+        return codes - 1, {}
+    below = _finite(threshold_between(passing, target * (1 - span), target), f"the threshold at code {passing}")
+    above = _finite(threshold_between(failing, target, target * (1 + span)), f"the threshold at code {failing}")
+    measured = {passing: below, failing: above}
+    return pick_nearest(measured, target), measured
+
+
+def pick_nearest(thresholds, target):
+    """The code whose threshold is nearest the target; a tie goes to the lower code."""
+    if not thresholds:
+        raise MeasureError("no thresholds to choose from")
+    target = _finite(target, "the target")
+    distances = {code: abs(_finite(value, f"the threshold at code {code}") - target) for code, value in thresholds.items()}
+    return min(sorted(distances), key=lambda code: distances[code])
+
+
+# codes
+
+def read_bits(voltages, vdd):
+    """Q[0] first: each output voltage compared with half the supply."""
+    vdd = _finite(vdd, "the supply")
+    if not voltages:
+        raise MeasureError("no output voltages to read")
+    return tuple(int(_finite(value, f"Q[{index}]") > 0.5 * vdd) for index, value in enumerate(voltages))
+
+
+def code_text(bits):
+    """Q[3] first, as the code is written: (1, 1, 0, 0) reads 0011."""
+    return "".join(str(bit) for bit in reversed(bits))
+
+
+def is_thermometer(bits):
+    """No set bit above a clear one."""
+    return all(bits[index] >= bits[index + 1] for index in range(len(bits) - 1))
+
+
+def count_bubbles(trials):
+    """Trials whose code is not a thermometer code. trials holds (amplitude, bits) pairs."""
+    _trials(trials)
+    return sum(not is_thermometer(bits) for _, bits in trials)
+
+
+def count_reversals(trials):
+    """Places where a larger amplitude set fewer bits than the next smaller one."""
+    ordered = sorted(_trials(trials), key=lambda trial: (trial[0], sum(trial[1])))
+    return sum(sum(later[1]) < sum(earlier[1]) for earlier, later in zip(ordered, ordered[1:]))
+
+
+def count_changed_bits(before, after):
+    if len(before) != len(after):
+        raise MeasureError(f"codes of {len(before)} and {len(after)} bits cannot be compared")
+    return sum(first != second for first, second in zip(before, after))
+
+
+def _trials(trials):
+    if not trials:
+        raise MeasureError("no trials to check")
+    for amplitude, bits in trials:
+        _finite(amplitude, "a trial amplitude")
+        if not bits or any(bit not in (0, 1) for bit in bits):
+            raise MeasureError(f"the trial at {amplitude:g} V has no code of bits: {bits!r}")
+    return list(trials)
+
+
+# gate share
+
+def peak_share(times, gate, reference, shift, start, stop):
+    """Peak of (gate - reference) / shift over a window, with the window's ends interpolated."""
+    _waveform(times, gate, "the gate waveform")
+    _waveform(times, reference, "the reference waveform")
+    shift = _finite(shift, "the gate shift dV")
+    if shift <= 0:
+        raise MeasureError(f"the gate shift dV is {shift:g} V; it must be positive")
+    start, stop = _finite(start, "the window start"), _finite(stop, "the window end")
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"the window {start:.4g} s to {stop:.4g} s is not inside the run")
+    points = [start, stop] + [time for time in times if start < time < stop]
+    return max((_at(times, gate, time) - _at(times, reference, time)) / shift for time in points)

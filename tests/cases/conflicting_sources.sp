@@ -1,0 +1,5 @@
+two sources that hold one node at different voltages
+v1 a 0 1
+v2 a 0 2
+r1 a 0 1k
+.end

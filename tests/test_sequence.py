@@ -1,0 +1,73 @@
+from pathlib import Path
+
+import pytest
+
+from sentad import measure, sequence
+
+ROOT = Path(__file__).resolve().parents[1]
+NS = 1e-9
+
+
+@pytest.fixture(scope="module")
+def timeline():
+    return sequence.build()
+
+
+def level_at(points, time):
+    """The level of a PWL source at a time."""
+    times = [point[0] for point in points]
+    return measure.value_at(times, [float(point[1]) for point in points], time)
+
+
+def test_function_deck_carries_the_generated_sequence(timeline):
+    deck = (ROOT / "benches" / "function.sp").read_text()
+    assert sequence.sources(timeline) in deck
+    assert sequence.read_table(timeline) in deck
+    assert f"tran 5n {timeline.stop / NS:.6g}n 0 20n" in deck
+
+
+def test_expected_codes_are_thermometer_codes(timeline):
+    for _, code in timeline.reads:
+        bits = tuple(int(bit) for bit in reversed(code))
+        assert measure.is_thermometer(bits)
+
+
+def test_every_cleared_pulse_follows_300_ns_of_clear(timeline):
+    rises = [time for time, level in timeline.vmon if level != 0 and level_at(timeline.vmon, time - 5 * NS) == 0]
+    starts = [time - 5 * NS for time in rises]
+    for step, start in zip([step for step in sequence.FUNCTION if step.amplitude], starts):
+        if step.clear:
+            # at least 299 ns flat and two 1 ns edges, so 300 ns between the 50% points
+            assert level_at(timeline.clear, start - 50 * NS) == 0
+            if start > 350.5 * NS:
+                assert level_at(timeline.clear, start - 350.5 * NS) >= 0.5 - 1e-9
+            assert all(level_at(timeline.clear, start - delay * NS) == pytest.approx(1) for delay in range(51, 351))
+
+
+def test_pulses_are_50_ns_wide_at_half_height(timeline):
+    points = timeline.vmon
+    for index in range(1, len(points) - 3, 4):
+        (start, _), (_, height), (top_end, _), (end, _) = points[index:index + 4]
+        assert level_at(points, start + 2.5 * NS) == pytest.approx(height / 2)
+        assert level_at(points, top_end + 2.5 * NS) == pytest.approx(height / 2)
+        assert (top_end + 2.5 * NS) - (start + 2.5 * NS) == pytest.approx(50 * NS)
+
+
+def test_codes_are_read_150_ns_after_each_pulse(timeline):
+    ends = [time for index, (time, level) in enumerate(timeline.vmon) if index % 4 == 0 and index > 0]
+    reads = [time for time, _ in timeline.reads]
+    for end in ends:
+        assert any(read == pytest.approx(end + 150 * NS) for read in reads)
+
+
+def test_trim_change_happens_under_clear(timeline):
+    for change in (timeline.trim_alternate, timeline.trim_back):
+        assert level_at(timeline.clear, change - 1 * NS) == 1
+        assert all(level_at(timeline.clear, change + delay * NS) == pytest.approx(1) for delay in range(0, 301))
+
+
+def test_power_down_cycle_reads_clear_one_microsecond_after_release(timeline):
+    release = timeline.power_down[-1][0]
+    assert release - timeline.power_down[1][0] >= 2000 * NS
+    code_after = [code for time, code in timeline.reads if time == pytest.approx(release + 1000 * NS)]
+    assert code_after == ["0000"]
