@@ -30,7 +30,7 @@ vpd pd_drive 0 pwl(0n 0 8389n 0 8390n {vdd} 10389n {vdd} 10390n 0)
 .control
 set num_threads=1
 save v(q0) v(q1) v(q2) v(q3) v(vdd)
-tran 5n 11655n 0 20n
+tran 5n 11655n 0 5n
 
 * read times and expected codes
 compose read_times values 5.56e-07 1.122e-06 1.688e-06 2.254e-06 2.82e-06 3.386e-06 3.952e-06 4.518e-06 5.084e-06 5.65e-06 6.216e-06 6.481e-06 7.147e-06 7.813e-06 8.379e-06 1.139e-05 1.1645e-05

@@ -15,9 +15,10 @@ def run(setup, session, figure):
 
     corner = bench.Trials(session, setup)
     clear = (0,) * len(bench.TARGETS)
-    step_changes, step_share = 0, None
+    step_changes, step_share, tau = 0, None, None
     for height in (STEP, -STEP):
-        bits, share = corner.step(codes, height)
+        bits, share, decay = corner.step(codes, height)
+        tau = decay if decay is not None else tau
         step_changes += measure.count_changed_bits(clear, bits)
         step_share = share if step_share is None else max(step_share, share)
         bench.log(f"{height:+.2f} V step: {measure.code_text(bits)}, gate share {share:.3f}")
@@ -29,6 +30,7 @@ def run(setup, session, figure):
     figure("step_changes", step_changes)
     figure("ramp_share", ramp_share)
     figure("step_share", step_share)
+    figure("tau_g_ns", tau / bench.NS)
 
 
 if __name__ == "__main__":

@@ -77,7 +77,7 @@ while stage < 4
     let top_level = $rest + amplitude
     set top = $&top_level
     alter @vvmon[pwl] = [ 0 $rest 3.001u $rest 3.006u $top 3.051u $top 3.056u $rest ]
-    tran 5n 3.21u 0 20n
+    tran 5n 3.21u 0 5n
     meas tran early_q0 max v(q0) from=2u to=3.001u
     meas tran early_q1 max v(q1) from=2u to=3.001u
     meas tran early_q2 max v(q2) from=2u to=3.001u

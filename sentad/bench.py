@@ -34,6 +34,9 @@ EDGE = 1 * NS
 LATE_READ = 1000 * NS
 STEP = 5 * NS
 MAX_STEP = 20 * NS
+# the wake timer releases the latches on an internal edge with no source breakpoint near it, and a
+# 20 ns step can jump across that edge and land the latches in the wrong state
+WAKE_MAX_STEP = 5 * NS
 
 OUTPUTS = ("q0", "q1", "q2", "q3")
 GATE, REFERENCE, REPLICA = "xdut.xcore.xs1.g", "xdut.vb1", "xdut.vr1"
@@ -197,10 +200,14 @@ class Trials:
         return before, after
 
     def step(self, codes, height):
-        """A VMON step that stays; the bits and the peak share of dV_1."""
+        """A VMON step that stays; the bits, the peak share of dV_1 and the decay time of G_1 back to VB_1 at rest."""
         read = T_PULSE + RISE + LATE_READ
         (bits,), times, waves = self.run(codes, self.excursion(height, final=height), read + 5 * NS, [read], PROBES)
-        return bits, gate_share(times, waves, T_PULSE, read)
+        decay = None
+        if height > 0:
+            rest = measure.value_at(times, waves[REFERENCE], T_PULSE - 2 * NS, "v(vb1)")
+            decay = measure.decay_time(times, waves[GATE], rest, T_PULSE, read)
+        return bits, gate_share(times, waves, T_PULSE, read), decay
 
     def ramp(self, codes, start, stop, duration):
         """VMON resting at start, then a straight ramp to stop."""
@@ -230,7 +237,7 @@ def function_errors(session, setup, codes):
     timeline = sequence.build()
     body = sequence.sources(timeline) + "".join(f".param code{stage + 1}={code}\n" for stage, code in enumerate(codes))
     session.load(write_deck(setup, "function", body))
-    session.transient(STEP, timeline.stop, [f"v({node})" for node in OUTPUTS], MAX_STEP)
+    session.transient(STEP, timeline.stop, [f"v({node})" for node in OUTPUTS], WAKE_MAX_STEP)
     times = session.vector("time")
     outputs = [session.vector(f"v({node})") for node in OUTPUTS]
     wrong = 0

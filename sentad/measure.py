@@ -172,3 +172,26 @@ def peak_share(times, gate, reference, shift, start, stop):
         raise MeasureError(f"the window {start:.4g} s to {stop:.4g} s is not inside the run")
     points = [start, stop] + [time for time in times if start < time < stop]
     return max((_at(times, gate, time) - _at(times, reference, time)) / shift for time in points)
+
+
+def decay_time(times, values, baseline, start, stop):
+    """Time from the peak of (values - baseline) in a window until the excursion has fallen to 1/e of that peak."""
+    _waveform(times, values, "the decaying waveform")
+    baseline = _finite(baseline, "the baseline")
+    start, stop = _finite(start, "the window start"), _finite(stop, "the window end")
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"the window {start:.4g} s to {stop:.4g} s is not inside the run")
+    points = [start] + [time for time in times if start < time < stop] + [stop]
+    excursions = [_at(times, values, time) - baseline for time in points]
+    peak_index = max(range(len(points)), key=excursions.__getitem__)
+    peak = excursions[peak_index]
+    if peak <= 0:
+        raise MeasureError("the waveform never rises above its baseline in the window")
+    level = peak / math.e
+    for index in range(peak_index + 1, len(points)):
+        if excursions[index] <= level:
+            before, after = excursions[index - 1], excursions[index]
+            share = (before - level) / (before - after)
+            crossing = points[index - 1] + share * (points[index] - points[index - 1])
+            return crossing - points[peak_index]
+    raise MeasureError("the excursion does not fall to 1/e of its peak inside the window")

@@ -143,4 +143,4 @@ def read_table(timeline):
 
 if __name__ == "__main__":
     timeline = build()
-    print(sources(timeline) + read_table(timeline) + f"tran 5n {_time(timeline.stop)} 0 20n")
+    print(sources(timeline) + read_table(timeline) + f"tran 5n {_time(timeline.stop)} 0 5n")

@@ -201,3 +201,43 @@ def test_share_rejects_garbled_input(change):
         stop = 200e-9
     with pytest.raises(measure.MeasureError):
         measure.peak_share(times, gate, reference, shift, start, stop)
+
+
+# decay time of the gate
+
+def _decay(tau, rise=5e-9, peak=0.08, baseline=0.49):
+    times = [index * 1e-9 for index in range(1500)]
+    values = []
+    for time in times:
+        if time < 100e-9:
+            values.append(baseline)
+        elif time < 100e-9 + rise:
+            values.append(baseline + peak * (time - 100e-9) / rise)
+        else:
+            values.append(baseline + peak * math.exp(-(time - 100e-9 - rise) / tau))
+    return times, values
+
+
+@pytest.mark.parametrize("tau", [125e-9, 250e-9, 500e-9])
+def test_decay_time_of_a_known_exponential(tau):
+    times, values = _decay(tau)
+    assert measure.decay_time(times, values, 0.49, 50e-9, 1.45e-6) == pytest.approx(tau, rel=0.01)
+
+
+def test_decay_time_ignores_a_falling_excursion():
+    times, values = _decay(250e-9)
+    mirrored = [0.98 - value for value in values]
+    with pytest.raises(measure.MeasureError):
+        measure.decay_time(times, mirrored, 0.49, 50e-9, 1.45e-6)
+
+
+def test_decay_time_needs_the_fall_inside_the_window():
+    times, values = _decay(250e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.decay_time(times, values, 0.49, 50e-9, 300e-9)
+
+
+@pytest.mark.parametrize("values", [[], [0.5, float("nan"), 0.4]])
+def test_decay_time_refuses_garbled_waveforms(values):
+    with pytest.raises(measure.MeasureError):
+        measure.decay_time([0.0, 1e-9, 2e-9][:len(values)], values, 0.0, 0.0, 2e-9)

@@ -23,7 +23,7 @@ def test_function_deck_carries_the_generated_sequence(timeline):
     deck = (ROOT / "benches" / "function.sp").read_text()
     assert sequence.sources(timeline) in deck
     assert sequence.read_table(timeline) in deck
-    assert f"tran 5n {timeline.stop / NS:.6g}n 0 20n" in deck
+    assert f"tran 5n {timeline.stop / NS:.6g}n 0 5n" in deck
 
 
 def test_expected_codes_are_thermometer_codes(timeline):

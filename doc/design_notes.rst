@@ -1,0 +1,117 @@
+Design notes
+============
+
+Each note records a design failure met in simulation, its cause and the fix.
+The runs were made at tt on the schematic unless a note names a corner.
+
+Core
+----
+
+Slow latch from an idle keeper
+   The keeper first sat in series with the latch inverter's PMOS, so node A
+   rested at VDD with the keeper in triode. As A fell, the keeper's large
+   channel coupled into vbp and its current rose instead of holding 500 nA.
+   The trip needed 57 mV beyond dV and thr1 came out 18% high. A clamp now
+   takes the keeper current at rest and the keeper alone pulls A up, so it
+   stays saturated in both states. The trip overdrive fell to about 13 mV.
+
+Clamp level at the corners
+   A clamp of two NMOS diodes held A at 1.56 V at ss_cold on a 1.62 V
+   supply, which put the keeper near triode again and moved the trip by
+   38 mV. A single PMOS clamp tracks the corners. The latch inverter's PMOS
+   was then lengthened to 0.42/2 um, because the clamped level drew 20 uA of
+   crowbar current at ff_hot through the short device.
+
+The filter steals its whole charge
+   The first sizing took s as eta during the edge and set N Cf/Cc to 1.1.
+   The mirror keeps pulling after the edge while F discharges, so the whole
+   N Cf A is removed, G_3 and G_4 fell below VB within the flat top, and
+   stages 3 and 4 never set below 1.2 V. N Cf/Cc is now at most 0.5, with a
+   smaller MIM unit, and the divider provides the rest of the ladder.
+
+Power-down current of the latch
+   With vbp parked at VDD the keeper is off, node A floated to 0.68 V and
+   the latch inverters drew 1.5 uA. Pulling A high then turned the clamp on
+   (92 uA). The clamp gate now goes to pdi and a PMOS from a local pdi
+   inverter pulls A high, which leaves 2 nA in the core.
+
+Wide PMOS sources fall in another model bin
+   A pfet_01v8 of W=5 L=4 carries 75 nA where five W=1 L=4 units carry
+   250 nA at the same gate voltage, and nf=5 selects a bin on which ngspice
+   aborts. Every PMOS current source is built from copies of the unit.
+
+Bias and wake-up
+----------------
+
+Settling through R_sh alone is too slow
+   Without a wake replica the gate settles through R_sh and the replica's
+   1/gm (298 kohm and 450 fF, 134 ns) and needs about 780 ns to come within
+   1.5 mV. A wake replica at twice the current and half the resistance,
+   switched onto vb only during the wake interval, cut the approach to about
+   45 ns.
+
+Wake timer fed from a bias line
+   A timer charged from the boosted core line tripped at 197 ns, because the
+   line undershot by 127 mV at release. The timer is now a res_high_po and
+   MIM RC behind a PMOS enable, independent of the bias lines.
+
+Wake loads switched in their drains
+   Switching the boost mirrors in their drains kicked the input line down
+   25 mV at the end of the wake interval, with 70 to 100 ns of recovery. All
+   wake loads now hang on switched and parked copies of the lines, so the
+   main lines only see switch charge.
+
+Line order and loading
+   0.7 pF of boost mirrors on the input line stretched its settling to
+   about 110 ns, and with the sink line after the source line the lag grew
+   into a 6 mV error on vb at 500 ns. One master mirror on the input line,
+   the sink line next and the source lines from it, brought the tail to
+   about 70 ns.
+
+NMOS switches on PMOS lines
+   NMOS-only switches cannot pass a voltage near VDD, so the PMOS boosts
+   stayed out while the lines slewed, and the power-down switch held the pin
+   high at ss_cold. Transmission gates and a 20 ns pull-down on the PMOS
+   lines at release fixed both.
+
+Systematic offsets in the mirrors
+   The unit current came out 3.1% high and the two DAC halves differed by
+   1.7%, which moved the replica current by 3% across the codes. A 2% wider
+   input cell and a 1.8% shorter source-line diode brought these to 1.7%,
+   0.2% and 0.47%.
+
+Narrow poly resistors
+   At w=0.35 um the model's effective width is about 0.326 um, so a segment
+   meant as 44 kohm measured 47.0 kohm. Segment lengths are sized from the
+   simulated resistance.
+
+Benches
+-------
+
+Supply currents from the trapezoidal method
+   In the bias block's own harness the current of a voltage source read
+   wrong at constant node voltages with the default integration (a 1.0006 uA
+   device current read as 0.81 uA, and VDD current crept from 6.7 to 19 uA),
+   and Gear's method cured it. The supply bench was run both ways at tt and
+   gave the same figures to 0.01% (13.35 uA armed, 11.1 nA in power-down),
+   so it keeps the default.
+
+Share against a moving reference
+   VB_1 moves by about 45% of the gate's excursion, because it sits behind
+   R_sh. Shares taken against the instantaneous VB_1 read 1.04 for a -0.5 V
+   pulse that set nothing. Shares are now taken against VB_1 at rest before
+   the event, so 1.0 means the gate reached VR_1.
+
+Re-parsing the circuit for each trial
+   alterparam with reset re-expanded the bias block for every trial, about
+   19 CPU-s a trial. The command benches load the circuit once and alter the
+   sources between trials, 1.5 to 2.2 s a trial.
+
+A time step across the end of the wake interval
+   The function sequence at ss_cold, -20 C and 1.98 V read 1111 after a
+   power-down cycle with no pulse. The wake timer releases the latches on an
+   internal edge that has no source breakpoint near it, and with a 20 ns
+   maximum step ngspice crossed that edge in one step and settled the
+   latches in the set state. With a 2 ns or 5 ns maximum step the latches
+   stay clear. Runs that contain a power-down cycle now use a 5 ns maximum
+   step.
