@@ -7,33 +7,33 @@ sentad function sequence at mid trim code
 .option noinit klu
 
 * pulse, clear, trim and power-down sequence, as python3 -m sentad.sequence writes it
-vvmon vmon_drive 0 pwl(0n {vmon} 351n {vmon} 356n {vmon+0.1} 401n {vmon+0.1} 406n {vmon} 917n {vmon} 922n {vmon+0.26}
-+ 967n {vmon+0.26} 972n {vmon} 1483n {vmon} 1488n {vmon+0.41} 1533n {vmon+0.41} 1538n {vmon}
-+ 2049n {vmon} 2054n {vmon+0.65} 2099n {vmon+0.65} 2104n {vmon} 2615n {vmon} 2620n {vmon+0.95}
-+ 2665n {vmon+0.95} 2670n {vmon} 3181n {vmon} 3186n {vmon+0.65} 3231n {vmon+0.65} 3236n {vmon}
-+ 3747n {vmon} 3752n {vmon+0.41} 3797n {vmon+0.41} 3802n {vmon} 4313n {vmon} 4318n {vmon+0.26}
-+ 4363n {vmon+0.26} 4368n {vmon} 4879n {vmon} 4884n {vmon+0.1} 4929n {vmon+0.1} 4934n {vmon}
-+ 5445n {vmon} 5450n {vmon-0.5} 5495n {vmon-0.5} 5500n {vmon} 6011n {vmon} 6016n {vmon+0.41}
-+ 6061n {vmon+0.41} 6066n {vmon} 6276n {vmon} 6281n {vmon-0.5} 6326n {vmon-0.5} 6331n {vmon}
-+ 6942n {vmon} 6947n {vmon+0.36} 6992n {vmon+0.36} 6997n {vmon} 7608n {vmon} 7613n {vmon+0.41}
-+ 7658n {vmon+0.41} 7663n {vmon} 8174n {vmon} 8179n {vmon+0.95} 8224n {vmon+0.95} 8229n {vmon}
-+ 11440n {vmon} 11445n {vmon+0.41} 11490n {vmon+0.41} 11495n {vmon})
-vclr clr_drive 0 pwl(0n {vdd} 300n {vdd} 301n 0 566n 0 567n {vdd} 866n {vdd} 867n 0 1132n 0 1133n {vdd} 1432n {vdd}
-+ 1433n 0 1698n 0 1699n {vdd} 1998n {vdd} 1999n 0 2264n 0 2265n {vdd} 2564n {vdd} 2565n 0 2830n 0
-+ 2831n {vdd} 3130n {vdd} 3131n 0 3396n 0 3397n {vdd} 3696n {vdd} 3697n 0 3962n 0 3963n {vdd}
-+ 4262n {vdd} 4263n 0 4528n 0 4529n {vdd} 4828n {vdd} 4829n 0 5094n 0 5095n {vdd} 5394n {vdd}
-+ 5395n 0 5660n 0 5661n {vdd} 5960n {vdd} 5961n 0 6491n 0 6492n {vdd} 6891n {vdd} 6892n 0 7157n 0
-+ 7158n {vdd} 7557n {vdd} 7558n 0 7823n 0 7824n {vdd} 8123n {vdd} 8124n 0)
-vpd pd_drive 0 pwl(0n 0 8389n 0 8390n {vdd} 10389n {vdd} 10390n 0)
-.param code_alt=15 t_alt=6541n t_back=7207n
+vvmon vmon_drive 0 pwl(0n {vmon} 501n {vmon} 506n {vmon+0.1} 551n {vmon+0.1} 556n {vmon} 1217n {vmon} 1222n {vmon+0.26}
++ 1267n {vmon+0.26} 1272n {vmon} 1933n {vmon} 1938n {vmon+0.41} 1983n {vmon+0.41} 1988n {vmon}
++ 2649n {vmon} 2654n {vmon+0.65} 2699n {vmon+0.65} 2704n {vmon} 3365n {vmon} 3370n {vmon+0.95}
++ 3415n {vmon+0.95} 3420n {vmon} 4081n {vmon} 4086n {vmon+0.65} 4131n {vmon+0.65} 4136n {vmon}
++ 4797n {vmon} 4802n {vmon+0.41} 4847n {vmon+0.41} 4852n {vmon} 5513n {vmon} 5518n {vmon+0.26}
++ 5563n {vmon+0.26} 5568n {vmon} 6229n {vmon} 6234n {vmon+0.1} 6279n {vmon+0.1} 6284n {vmon}
++ 6945n {vmon} 6950n {vmon-0.5} 6995n {vmon-0.5} 7000n {vmon} 7661n {vmon} 7666n {vmon+0.41}
++ 7711n {vmon+0.41} 7716n {vmon} 8076n {vmon} 8081n {vmon-0.5} 8126n {vmon-0.5} 8131n {vmon}
++ 8892n {vmon} 8897n {vmon+0.36} 8942n {vmon+0.36} 8947n {vmon} 9708n {vmon} 9713n {vmon+0.41}
++ 9758n {vmon+0.41} 9763n {vmon} 10424n {vmon} 10429n {vmon+0.95} 10474n {vmon+0.95} 10479n {vmon}
++ 13840n {vmon} 13845n {vmon+0.41} 13890n {vmon+0.41} 13895n {vmon})
+vclr clr_drive 0 pwl(0n {vdd} 300n {vdd} 301n 0 716n 0 717n {vdd} 1016n {vdd} 1017n 0 1432n 0 1433n {vdd} 1732n {vdd}
++ 1733n 0 2148n 0 2149n {vdd} 2448n {vdd} 2449n 0 2864n 0 2865n {vdd} 3164n {vdd} 3165n 0 3580n 0
++ 3581n {vdd} 3880n {vdd} 3881n 0 4296n 0 4297n {vdd} 4596n {vdd} 4597n 0 5012n 0 5013n {vdd}
++ 5312n {vdd} 5313n 0 5728n 0 5729n {vdd} 6028n {vdd} 6029n 0 6444n 0 6445n {vdd} 6744n {vdd}
++ 6745n 0 7160n 0 7161n {vdd} 7460n {vdd} 7461n 0 8291n 0 8292n {vdd} 8691n {vdd} 8692n 0 9107n 0
++ 9108n {vdd} 9507n {vdd} 9508n 0 9923n 0 9924n {vdd} 10223n {vdd} 10224n 0)
+vpd pd_drive 0 pwl(0n 0 10639n 0 10640n {vdd} 12639n {vdd} 12640n 0)
+.param code_alt=15 t_alt=8341n t_back=9157n
 
 .control
 set num_threads=1
 save v(q0) v(q1) v(q2) v(q3) v(vdd)
-tran 5n 11655n 0 5n
+tran 5n 14055n 0 5n
 
 * read times and expected codes
-compose read_times values 5.56e-07 1.122e-06 1.688e-06 2.254e-06 2.82e-06 3.386e-06 3.952e-06 4.518e-06 5.084e-06 5.65e-06 6.216e-06 6.481e-06 7.147e-06 7.813e-06 8.379e-06 1.139e-05 1.1645e-05
+compose read_times values 7.06e-07 1.422e-06 2.138e-06 2.854e-06 3.57e-06 4.286e-06 5.002e-06 5.718e-06 6.434e-06 7.15e-06 7.866e-06 8.281e-06 9.097e-06 9.913e-06 1.0629e-05 1.364e-05 1.4045e-05
 compose read_codes values 0 1 3 7 15 7 3 1 0 0 3 3 1 3 15 0 3
 let half = v(vdd)[0] / 2
 let errors = 0

@@ -47,7 +47,7 @@ xt d g mid s sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m
 xp d g vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={l} ad=0.12 as=0.12 pd=1.42 ps=1.42 mult={mult}
 .ends
 
-.subckt bias_dac bit0 bit1 bit2 bit3 bit0_b bit1_b bit2_b bit3_b vr vb vr_wake wake vbpd vbn vbpd_wake vbn_wake vdd vss
+.subckt bias_dac bit0 bit1 bit2 bit3 bit0_b bit1_b bit2_b bit3_b vr vb vr_wake replica vbpd vbn vbpd_wake vbn_wake vdd vss
 
 * shift source into vr
 xpf vr vbpd vdd bias_punit m=9 mult=9
@@ -94,7 +94,7 @@ xwns3 vb_wake bit3 wake_sink3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 
 
 * same segment as the core's shift resistor, one instead of two
 xrw vr_wake vb_wake vss sky130_fd_pr__res_high_po w=0.35 l=88
-xwo vb wake vb_wake vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwo vb replica vb_wake vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire estimates
 cwvr vr vss 5f
@@ -110,6 +110,7 @@ cwvb vb vss 5f
 xipd pd pd_b vdd vss bias_inv
 xbpd pd_b pd_i vdd vss bias_inv
 xiclr clr clr_b vdd vss bias_inv
+xbclr clr_b clr_i vdd vss bias_inv
 xit10 trim1_0 trim1_0_b vdd vss bias_inv
 xit11 trim1_1 trim1_1_b vdd vss bias_inv
 xit12 trim1_2 trim1_2_b vdd vss bias_inv
@@ -167,14 +168,18 @@ xgno vbn_wake wake_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 
 * start kick
 * Pull the source lines low for about 20 ns after release, because from vdd
-* they would slew at their nominal current only (300 ns at ss_cold).
+* they would slew at their nominal current only (300 ns at ss_cold). The input
+* line is lifted at the same time, because a pin with little capacitance leaves
+* it near vss and 1 uA alone would take about 300 ns to charge it.
 xkr pd_i kick_delay vss sky130_fd_pr__res_high_po w=0.35 l=200
 xkc kick_delay vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xkd kick_delay kick_end vdd vss bias_inv
 xkg pd_i kick_end kick vdd vss bias_nor2
 xkm vbm kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkd2 vbpd kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkp vbp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* takes vbp below its final level even at ss_cold, so the filter nodes charge in the kick
+xkp vbp kick vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xki vdd kick vbi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * master source line
 xsm vbm vbi vss bias_nin m=10 mult=10
@@ -217,30 +222,61 @@ xwf vr_wake vbpd_wake vdd bias_punit m=80 mult=80
 xwd vr_wake vr_wake vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
 
 * trim dacs
-xdac1 trim1_0_i trim1_1_i trim1_2_i trim1_3_i trim1_0_b trim1_1_b trim1_2_b trim1_3_b vr1 vb1 vr_wake wake vbpd vbn vbpd_wake vbn_wake vdd vss bias_dac
-xdac2 trim2_0_i trim2_1_i trim2_2_i trim2_3_i trim2_0_b trim2_1_b trim2_2_b trim2_3_b vr2 vb2 vr_wake wake vbpd vbn vbpd_wake vbn_wake vdd vss bias_dac
-xdac3 trim3_0_i trim3_1_i trim3_2_i trim3_3_i trim3_0_b trim3_1_b trim3_2_b trim3_3_b vr3 vb3 vr_wake wake vbpd vbn vbpd_wake vbn_wake vdd vss bias_dac
-xdac4 trim4_0_i trim4_1_i trim4_2_i trim4_3_i trim4_0_b trim4_1_b trim4_2_b trim4_3_b vr4 vb4 vr_wake wake vbpd vbn vbpd_wake vbn_wake vdd vss bias_dac
+xdac1 trim1_0_i trim1_1_i trim1_2_i trim1_3_i trim1_0_b trim1_1_b trim1_2_b trim1_3_b vr1 vb1 vr_wake replica vbpd vbn vbpd_wake vbn_wake vdd vss bias_dac
+xdac2 trim2_0_i trim2_1_i trim2_2_i trim2_3_i trim2_0_b trim2_1_b trim2_2_b trim2_3_b vr2 vb2 vr_wake replica vbpd vbn vbpd_wake vbn_wake vdd vss bias_dac
+xdac3 trim3_0_i trim3_1_i trim3_2_i trim3_3_i trim3_0_b trim3_1_b trim3_2_b trim3_3_b vr3 vb3 vr_wake replica vbpd vbn vbpd_wake vbn_wake vdd vss bias_dac
+xdac4 trim4_0_i trim4_1_i trim4_2_i trim4_3_i trim4_0_b trim4_1_b trim4_2_b trim4_3_b vr4 vb4 vr_wake replica vbpd vbn vbpd_wake vbn_wake vdd vss bias_dac
 
 * wake timer
-* about 500 ns to the upper schmitt threshold at tt
+* About 680 ns to the schmitt threshold on the last node at tt, which releases
+* the clear. Two taps end the wake replica drive and the bypass earlier. A tap's
+* lead is RC ln(1/(1 - s)), with s the share of the ladder below it, whatever
+* the threshold.
 xten timer_top pd_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtr1 timer_top timer_1 vss sky130_fd_pr__res_high_po w=0.35 l=94.5
-xtr2 timer_1 timer_2 vss sky130_fd_pr__res_high_po w=0.35 l=94.5
-xtr3 timer_2 timer_3 vss sky130_fd_pr__res_high_po w=0.35 l=94.5
-xtr4 timer_3 timer vss sky130_fd_pr__res_high_po w=0.35 l=94.5
+xtr1 timer_top timer_1 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xtr2 timer_1 timer_2 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xtr3 timer_2 timer_3 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xtr4 timer_3 timer_4 vss sky130_fd_pr__res_high_po w=0.35 l=90
+xtr5 timer_4 timer_5 vss sky130_fd_pr__res_high_po w=0.35 l=70
+xtr6 timer_5 timer vss sky130_fd_pr__res_high_po w=0.35 l=90
 xtcap timer vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xtrst timer pd_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtsr timer_4 replica_end_b vdd vss bias_schmitt
+xtdr replica_end_b replica_end vdd vss bias_inv
+xtsw timer_5 wake_end_b vdd vss bias_schmitt
+xtdw wake_end_b wake_end vdd vss bias_inv
 xtst timer timer_b vdd vss bias_schmitt
 xtdn timer_b done vdd vss bias_inv
 
-* control outputs
-xwk done pd_i wake vdd vss bias_nor2
+* clear hold after clr
+xhen hold_top clr_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhr hold_top hold vss sky130_fd_pr__res_high_po w=0.35 l=160
+xhcap hold vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xhrst hold clr_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhst hold hold_b vdd vss bias_schmitt
+xhdn hold_b held vdd vss bias_inv
+
+* wake controls
+* The wake replica lets go of vb about 90 ns before the bypass opens, so a
+* negative pulse at the end of wake meets the slow path through R_sh, as at
+* the end of clr.
+xwk wake_end pd_i wake vdd vss bias_nor2
 xwkb wake wake_b vdd vss bias_inv
-xclr clr_b done pd_b clear vdd vss bias_nand3
+xrp replica_end pd_i replica vdd vss bias_nor2
+
+* bypass
+xbq clr_b wake_end pd_b bypass vdd vss bias_nand3
+xbyp1 bypass bypass_b vdd vss bias_inv wn=0.84 wp=1.68
+xbyp2 bypass_b byp vdd vss bias_inv wn=1.68 wp=3.36
+
+* latch clear
+* Held about 110 ns past the bypass at tt, both after clr and after wake, so
+* the return edge of a pulse that straddles the opening decays on R_G first.
+xclr held done pd_b clear vdd vss bias_nand3
 xclri1 clear clear_b vdd vss bias_inv wn=0.84 wp=1.68
 xclri2 clear_b clri vdd vss bias_inv wn=1.68 wp=3.36
-xbyp2 clear_b byp vdd vss bias_inv wn=1.68 wp=3.36
+
+* power-down and ready
 xpdi1 pd_b pdi vdd vss bias_inv wn=1.68 wp=3.36
 xrdy timer_b pd_i ready vdd vss bias_nor2
 xrdy1 ready ready_b vdd vss bias_inv
@@ -254,4 +290,5 @@ cwvbm vbm vss 50f
 cwvbn vbn vss 100f
 cwvrw vr_wake vss 20f
 cwtmr timer vss 5f
+cwhold hold vss 5f
 .ends

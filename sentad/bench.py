@@ -25,7 +25,8 @@ SEARCH_TEMP, SEARCH_VDD = 27.0, 1.8
 
 NS = 1e-9
 T_CLEAR = 300 * NS
-T_PULSE = 350 * NS
+# the latches stay clear for up to about 140 ns after CLR falls, so a trial pulse waits 200 ns
+T_PULSE = 500 * NS
 RISE, TOP, FALL = 5 * NS, 45 * NS, 5 * NS
 PULSE = RISE + TOP + FALL
 READ = 150 * NS

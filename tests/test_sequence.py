@@ -38,10 +38,12 @@ def test_every_cleared_pulse_follows_300_ns_of_clear(timeline):
     for step, start in zip([step for step in sequence.FUNCTION if step.amplitude], starts):
         if step.clear:
             # at least 299 ns flat and two 1 ns edges, so 300 ns between the 50% points
-            assert level_at(timeline.clear, start - 50 * NS) == 0
-            if start > 350.5 * NS:
-                assert level_at(timeline.clear, start - 350.5 * NS) >= 0.5 - 1e-9
-            assert all(level_at(timeline.clear, start - delay * NS) == pytest.approx(1) for delay in range(51, 351))
+            arm = round(sequence.ARM / NS)
+            assert level_at(timeline.clear, start - arm * NS) == 0
+            if start > (arm + 300.5) * NS:
+                assert level_at(timeline.clear, start - (arm + 300.5) * NS) >= 0.5 - 1e-9
+            assert all(level_at(timeline.clear, start - delay * NS) == pytest.approx(1)
+                       for delay in range(arm + 1, arm + 301))
 
 
 def test_pulses_are_50_ns_wide_at_half_height(timeline):
