@@ -7,7 +7,7 @@ sentad negative pulses across the end of clear and wake-up
 .option noinit klu
 
 * -0.5 V pulses that start 45 ns before CLR falls (80 ns and 300 ns CLR), and 45 ns and 20 ns
-* before the bypass opens at the end of the wake interval (572 ns after PD release at tt)
+* before the bypass opens at the end of the wake interval at tt (572 ns after PD release, 698 ns at ss_cold, 468 ns at ff_hot)
 vvmon vmon_drive 0 pwl(0 {vmon} 1035n {vmon} 1040n {vmon-0.5} 1080n {vmon-0.5} 1085n {vmon}
 + 3255n {vmon} 3260n {vmon-0.5} 3300n {vmon-0.5} 3305n {vmon}
 + 7527n {vmon} 7532n {vmon-0.5} 7572n {vmon-0.5} 7577n {vmon}

@@ -85,6 +85,35 @@ Narrow poly resistors
    meant as 44 kohm measured 47.0 kohm. Segment lengths are sized from the
    simulated resistance.
 
+Negative pulse across the end of the wake interval
+   A -0.5 V pulse that started late in the wake interval set Q[0]. The wake
+   replica held vb at low impedance to the end, so the bypass pulled the
+   sense gate back to its reference during the pulse, and the return edge
+   lifted the gate by k0 x 0.5 V just as the latches were released, because
+   clri and byp were one signal. The wake timer now has two taps: the first
+   takes the wake replica off vb about 90 ns before byp opens, and clri and
+   RDY follow about 110 ns after byp (89 to 129 ns over corners). A separate
+   RC holds clri for the same time after CLR falls. With the replica off
+   earlier the gates no longer settled in time, so the start kick now also
+   lifts the IBIAS input line and pulls vbp harder.
+
+Trial pulses inside the clear hold
+   With clri held about 110 ns past CLR, a pulse 50 ns after CLR fell met
+   latches that were still held clear, and the settled thresholds in the
+   wakeup bench read 0.227, 0.361, 0.645 and 0.940 V at tt. Every bench now
+   starts its pulse 200 ns after CLR falls, which gave 0.207, 0.326, 0.516
+   and 0.793 V.
+
+Bias lines not settled at ff, -20 C and 1.62 V
+   The function sequence after trim read 1111 one microsecond after a
+   power-down cycle at the ff corner, -20 C and 1.62 V, a combination that
+   the wakeup bench does not visit. vbp stayed about 150 mV above its final
+   value through the wake interval, so dV was near zero when the latches
+   were released. With the stronger start kick of the wake fix above and the
+   later trial pulses, the same sequence reads every code right at ff,
+   -20 C, 1.62 V and at the two other combinations that had failed. Which
+   of the two changes cured it was not separated.
+
 Benches
 -------
 

@@ -86,8 +86,12 @@ run that covers it today. A row whose run does not exist yet says so.
        ends is partly undone by the bypass, and its return edge then lifts
        the gate above its reference after the latch is released.
      - serious
-     - See the status in the README's open items.
-     - clear_overlap bench
+     - The wake replica leaves vb about 90 ns before the bypass opens, and
+       the latches stay clear about 110 ns after the bypass opens, at the end
+       of CLR and of the wake interval, so a return edge has decayed before
+       the latches are released.
+     - overlap bench (negative_overlap, a row of the project's own, at every
+       corner)
    * - S2
      - A reference that was stopped in power-down and restarts slowly leaves
        only nanoamperes in IBIAS when the wake interval ends, so dV shrinks
