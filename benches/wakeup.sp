@@ -35,12 +35,12 @@ while stage < 4
     let amplitude = (low + high) / 2
     let top_level = $rest + amplitude
     set top = $&top_level
-    alter @vvmon[pwl] = [ 0 $rest 500n $rest 505n $top 550n $top 555n $rest ]
-    tran 5n 710n 0 20n
-    meas tran read_q0 find v(q0) at=705n
-    meas tran read_q1 find v(q1) at=705n
-    meas tran read_q2 find v(q2) at=705n
-    meas tran read_q3 find v(q3) at=705n
+    alter @vvmon[pwl] = [ 0 $rest 220n $rest 225n $top 270n $top 275n $rest ]
+    tran 5n 430n 0 20n
+    meas tran read_q0 find v(q0) at=425n
+    meas tran read_q1 find v(q1) at=425n
+    meas tran read_q2 find v(q2) at=425n
+    meas tran read_q3 find v(q3) at=425n
     let bits = vector(4)
     let bits[0] = read_q0 gt $half
     let bits[1] = read_q1 gt $half

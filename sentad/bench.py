@@ -24,9 +24,10 @@ TRIM_STEPS = 5
 SEARCH_TEMP, SEARCH_VDD = 27.0, 1.8
 
 NS = 1e-9
-T_CLEAR = 300 * NS
-# the latches stay clear for up to about 140 ns after CLR falls, so a trial pulse waits 200 ns
-T_PULSE = 500 * NS
+# a trial starts from its own operating point with CLR asserted, so CLR needs no length of its own;
+# the latches stay clear for up to about 140 ns after CLR falls, so the pulse waits 200 ns
+T_CLEAR = 20 * NS
+T_PULSE = T_CLEAR + 200 * NS
 RISE, TOP, FALL = 5 * NS, 45 * NS, 5 * NS
 PULSE = RISE + TOP + FALL
 READ = 150 * NS
