@@ -4,7 +4,7 @@ sentad function sequence at mid trim code
 .include benches/fixture.sp
 
 .param vdd=1.8 vmon=1.8
-.option noinit klu
+.option noinit klu itl1=500
 
 * pulse, clear, trim and power-down sequence, as python3 -m sentad.sequence writes it
 vvmon vmon_drive 0 pwl(0n {vmon} 501n {vmon} 506n {vmon+0.1} 551n {vmon+0.1} 556n {vmon} 1217n {vmon} 1222n {vmon+0.26}

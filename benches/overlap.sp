@@ -4,7 +4,7 @@ sentad negative pulses across the end of clear and wake-up
 .include benches/fixture.sp
 
 .param vdd=1.8 vmon=1.8
-.option noinit klu
+.option noinit klu itl1=500
 
 * -0.5 V pulses that start 45 ns before CLR falls (80 ns and 300 ns CLR), and 45 ns and 20 ns
 * before the bypass opens at the end of the wake interval at tt (572 ns after PD release, 698 ns at ss_cold, 468 ns at ff_hot)

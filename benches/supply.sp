@@ -4,7 +4,7 @@ sentad supply current armed and in power-down
 .include benches/fixture.sp
 
 .param vdd=1.8 vmon=1.8
-.option noinit klu
+.option noinit klu itl1=500
 
 vvmon vmon_drive 0 {vmon}
 vclr clr_drive 0 pwl(0 {vdd} 300n {vdd} 301n 0)

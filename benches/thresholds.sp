@@ -5,7 +5,7 @@ sentad thresholds at mid trim code
 .include benches/trial.sp
 
 .param vdd=1.8 vmon=1.8
-.option noinit klu
+.option noinit klu itl1=500
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@ sentad wake-up after power-down
 .include benches/trial.sp
 
 .param vdd=1.8 vmon=1.8
-.option noinit klu
+.option noinit klu itl1=500
 
 * pin capacitance of the reference route
 cibias ibias 0 1p

@@ -7,6 +7,7 @@ import time
 from pathlib import Path
 
 from . import measure, sequence
+from .sequence import ARM, EDGE, FALL, NS, READ, RISE, TOP
 from .spice import Session, SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,15 +24,11 @@ TRIM_SPAN = 0.15
 TRIM_STEPS = 5
 SEARCH_TEMP, SEARCH_VDD = 27.0, 1.8
 
-NS = 1e-9
-# a trial starts from its own operating point with CLR asserted, so CLR needs no length of its own;
-# the latches stay clear for up to about 140 ns after CLR falls, so the pulse waits 200 ns
+# a trial starts from its own operating point with CLR asserted, so CLR needs no length of its own,
+# and the pulse waits ARM because the latches stay clear for up to about 140 ns after CLR falls
 T_CLEAR = 20 * NS
-T_PULSE = T_CLEAR + 200 * NS
-RISE, TOP, FALL = 5 * NS, 45 * NS, 5 * NS
+T_PULSE = T_CLEAR + ARM
 PULSE = RISE + TOP + FALL
-READ = 150 * NS
-EDGE = 1 * NS
 # negative excursions and steps are read late, because the filter's return leg can lift a gate long after the edge
 LATE_READ = 1000 * NS
 STEP = 5 * NS
@@ -39,6 +36,10 @@ MAX_STEP = 20 * NS
 # the wake timer releases the latches on an internal edge with no source breakpoint near it, and a
 # 20 ns step can jump across that edge and land the latches in the wrong state
 WAKE_MAX_STEP = 5 * NS
+
+# Newton needs about 150 iterations for the operating point of the whole macro; with the default
+# limit of 100 it fell back to gmin stepping, which took four times as long for the same solution
+OPTIONS = ".option noinit klu itl1=500"
 
 OUTPUTS = ("q0", "q1", "q2", "q3")
 GATE, REFERENCE, REPLICA = "xdut.xcore.xs1.g", "xdut.vb1", "xdut.vr1"
@@ -84,7 +85,7 @@ def write_deck(setup, name, body, search=False):
     lines = [f"sentad {name}", f".include {setup.header}"]
     if search:
         lines += [f".temp {SEARCH_TEMP:g}", f".param vdd={SEARCH_VDD:g}", f".param vmon={SEARCH_VDD:g}"]
-    lines += [f".include {setup.netlist}", f".include {CELLS}", f".include {FIXTURE}", body, ".option noinit klu",
+    lines += [f".include {setup.netlist}", f".include {CELLS}", f".include {FIXTURE}", body, OPTIONS,
               ".control", "set num_threads=1", ".endc", ".end"]
     setup.folder.mkdir(parents=True, exist_ok=True)
     path = setup.folder / f"{name}.sp"
