@@ -144,3 +144,13 @@ A time step across the end of the wake interval
    latches in the set state. With a 2 ns or 5 ns maximum step the latches
    stay clear. Runs that contain a power-down cycle now use a 5 ns maximum
    step.
+
+Operating points by gmin stepping
+   Every trial's operating point fell back to dynamic gmin stepping, about
+   1.5 s of a 3.3 s trial in a batch run at tt, because Newton's method needs
+   about 150 iterations on the whole macro and the default limit is 100.
+   The benches now set itl1=500. The operating point is the same to 1e-10 V
+   and takes 0.34 s, but ops at ff, -20 C and 1.62 V still fall back. The
+   rejection bench at tt took 184 CPU-s against 189 CPU-s before (the older
+   figure from a loaded machine), so its long trials are dominated by the
+   transient itself.
