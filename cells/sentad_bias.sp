@@ -50,50 +50,52 @@ xp d g vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={l} ad=0.12 as=0.12 pd=1.42 ps=1
 .subckt bias_dac bit0 bit1 bit2 bit3 bit0_b bit1_b bit2_b bit3_b vr vb vr_wake replica vbpd vbn vbpd_wake vbn_wake vdd vss
 
 * shift source into vr
-xpf vr vbpd vdd bias_punit m=9 mult=9
-xp0 src0 vbpd vdd bias_punit m=1 mult=1
-xp1 src1 vbpd vdd bias_punit m=2 mult=2
-xp2 src2 vbpd vdd bias_punit m=4 mult=4
-xp3 src3 vbpd vdd bias_punit m=8 mult=8
+* I_sh = (2 + code) x 100 nA, so code 15 lifts dV + V_dyn by about 1.6 and the trim
+* corrects untrimmed errors from about -38% upwards
+xpf vr vbpd vdd bias_punit m=4 mult=4
+xp0 src0 vbpd vdd bias_punit m=2 mult=2
+xp1 src1 vbpd vdd bias_punit m=4 mult=4
+xp2 src2 vbpd vdd bias_punit m=8 mult=8
+xp3 src3 vbpd vdd bias_punit m=16 mult=16
 xps0 vr bit0_b src0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xps1 vr bit1_b src1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xps2 vr bit2_b src2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xps3 vr bit3_b src3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * shift sink from vb
-xnf vb vbn vss bias_nunit m=9 mult=9
-xn0 sink0 vbn vss bias_nunit m=1 mult=1
-xn1 sink1 vbn vss bias_nunit m=2 mult=2
-xn2 sink2 vbn vss bias_nunit m=4 mult=4
-xn3 sink3 vbn vss bias_nunit m=8 mult=8
+xnf vb vbn vss bias_nunit m=4 mult=4
+xn0 sink0 vbn vss bias_nunit m=2 mult=2
+xn1 sink1 vbn vss bias_nunit m=4 mult=4
+xn2 sink2 vbn vss bias_nunit m=8 mult=8
+xn3 sink3 vbn vss bias_nunit m=16 mult=16
 xns0 vb bit0 sink0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xns1 vb bit1 sink1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xns2 vb bit2 sink2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xns3 vb bit3 sink3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wake replica at twice the current, half the resistance
-xwpf vr_wake vbpd_wake vdd bias_punit m=18 mult=18
-xwp0 wake_src0 vbpd_wake vdd bias_punit m=2 mult=2
-xwp1 wake_src1 vbpd_wake vdd bias_punit m=4 mult=4
-xwp2 wake_src2 vbpd_wake vdd bias_punit m=8 mult=8
-xwp3 wake_src3 vbpd_wake vdd bias_punit m=16 mult=16
+xwpf vr_wake vbpd_wake vdd bias_punit m=8 mult=8
+xwp0 wake_src0 vbpd_wake vdd bias_punit m=4 mult=4
+xwp1 wake_src1 vbpd_wake vdd bias_punit m=8 mult=8
+xwp2 wake_src2 vbpd_wake vdd bias_punit m=16 mult=16
+xwp3 wake_src3 vbpd_wake vdd bias_punit m=32 mult=32
 xwps0 vr_wake bit0_b wake_src0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwps1 vr_wake bit1_b wake_src1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwps2 vr_wake bit2_b wake_src2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwps3 vr_wake bit3_b wake_src3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-xwnf vb_wake vbn_wake vss bias_nunit m=18 mult=18
-xwn0 wake_sink0 vbn_wake vss bias_nunit m=2 mult=2
-xwn1 wake_sink1 vbn_wake vss bias_nunit m=4 mult=4
-xwn2 wake_sink2 vbn_wake vss bias_nunit m=8 mult=8
-xwn3 wake_sink3 vbn_wake vss bias_nunit m=16 mult=16
+xwnf vb_wake vbn_wake vss bias_nunit m=8 mult=8
+xwn0 wake_sink0 vbn_wake vss bias_nunit m=4 mult=4
+xwn1 wake_sink1 vbn_wake vss bias_nunit m=8 mult=8
+xwn2 wake_sink2 vbn_wake vss bias_nunit m=16 mult=16
+xwn3 wake_sink3 vbn_wake vss bias_nunit m=32 mult=32
 xwns0 vb_wake bit0 wake_sink0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwns1 vb_wake bit1 wake_sink1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwns2 vb_wake bit2 wake_sink2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwns3 vb_wake bit3 wake_sink3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * same segment as the core's shift resistor, one instead of two
-xrw vr_wake vb_wake vss sky130_fd_pr__res_high_po w=0.35 l=88
+xrw vr_wake vb_wake vss sky130_fd_pr__res_high_po_0p35 l=75
 xwo vb replica vb_wake vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire estimates
@@ -171,7 +173,7 @@ xgno vbn_wake wake_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 * they would slew at their nominal current only (300 ns at ss_cold). The input
 * line is lifted at the same time, because a pin with little capacitance leaves
 * it near vss and 1 uA alone would take about 300 ns to charge it.
-xkr pd_i kick_delay vss sky130_fd_pr__res_high_po w=0.35 l=200
+xkr pd_i kick_delay vss sky130_fd_pr__res_high_po_0p35 l=200
 xkc kick_delay vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xkd kick_delay kick_end vdd vss bias_inv
 xkg pd_i kick_end kick vdd vss bias_nor2
@@ -233,12 +235,12 @@ xdac4 trim4_0_i trim4_1_i trim4_2_i trim4_3_i trim4_0_b trim4_1_b trim4_2_b trim
 * lead is RC ln(1/(1 - s)), with s the share of the ladder below it, whatever
 * the threshold.
 xten timer_top pd_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtr1 timer_top timer_1 vss sky130_fd_pr__res_high_po w=0.35 l=90
-xtr2 timer_1 timer_2 vss sky130_fd_pr__res_high_po w=0.35 l=90
-xtr3 timer_2 timer_3 vss sky130_fd_pr__res_high_po w=0.35 l=90
-xtr4 timer_3 timer_4 vss sky130_fd_pr__res_high_po w=0.35 l=90
-xtr5 timer_4 timer_5 vss sky130_fd_pr__res_high_po w=0.35 l=70
-xtr6 timer_5 timer vss sky130_fd_pr__res_high_po w=0.35 l=90
+xtr1 timer_top timer_1 vss sky130_fd_pr__res_high_po_0p35 l=90
+xtr2 timer_1 timer_2 vss sky130_fd_pr__res_high_po_0p35 l=90
+xtr3 timer_2 timer_3 vss sky130_fd_pr__res_high_po_0p35 l=90
+xtr4 timer_3 timer_4 vss sky130_fd_pr__res_high_po_0p35 l=90
+xtr5 timer_4 timer_5 vss sky130_fd_pr__res_high_po_0p35 l=70
+xtr6 timer_5 timer vss sky130_fd_pr__res_high_po_0p35 l=90
 xtcap timer vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xtrst timer pd_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtsr timer_4 replica_end_b vdd vss bias_schmitt
@@ -250,7 +252,7 @@ xtdn timer_b done vdd vss bias_inv
 
 * clear hold after clr
 xhen hold_top clr_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhr hold_top hold vss sky130_fd_pr__res_high_po w=0.35 l=160
+xhr hold_top hold vss sky130_fd_pr__res_high_po_0p35 l=160
 xhcap hold vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xhrst hold clr_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhst hold hold_b vdd vss bias_schmitt

@@ -6,28 +6,33 @@ xcc g vmon sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult={ncc} m={ncc}
 xcdiv g vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult={ndiv} m={ndiv}
 
 * gate resistor
-xrg1 vb rg1 vss sky130_fd_pr__res_high_po w=0.35 l={lrg}
-xrg2 rg1 rg2 vss sky130_fd_pr__res_high_po w=0.35 l={lrg}
-xrg3 rg2 g vss sky130_fd_pr__res_high_po w=0.35 l={lrg}
+xrg1 vb rg1 vss sky130_fd_pr__res_high_po_0p35 l={lrg}
+xrg2 rg1 rg2 vss sky130_fd_pr__res_high_po_0p35 l={lrg}
+xrg3 rg2 g vss sky130_fd_pr__res_high_po_0p35 l={lrg}
 
 * sense and replica
-xmn a g vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr vr vr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 4 um2 each for a 2.4 mV pair offset, two fingers each so the pair is drawn ABBA.
+* The long channel also lifts VR, which keeps the trim sink saturated at code 15.
+xmn a g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 mult=2 m=2
+xmr vr vr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 mult=2 m=2
 xpr vr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=10 m=10
 
 * level shift
-* 177 kohm gives 0.15 V at 850 nA (code 8)
-xrsh1 vr rsh1 vss sky130_fd_pr__res_high_po w=0.35 l=88
-xrsh2 rsh1 vb vss sky130_fd_pr__res_high_po w=0.35 l=88
+* 150 kohm gives 0.15 V at 1 uA (code 8)
+xrsh1 vr rsh1 vss sky130_fd_pr__res_high_po_0p35 l=75
+xrsh2 rsh1 vb vss sky130_fd_pr__res_high_po_0p35 l=75
 
 * noise filter
+* The standing n x 50 nA of the mirror output against its return leg flows
+* through R_G and R_sh, so both legs are sized for area (2 um2 NMOS, 16 um2 PMOS)
+* and n stays at 2 or less.
 xcf f vmon sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult={ncf} m={ncf}
-xpf f vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmd f f vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo g f vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n} m={n}
+xpf f vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd f f vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo g f vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult={n} m={n}
 
 * return leg
-xpo g vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult={n} m={n}
+xpo g vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult={n} m={n}
 
 * latch
 * the keeper alone pulls a up. Without a series switch it stays saturated in both
@@ -66,28 +71,15 @@ xnpd pdb pdi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * a is pulled high in power-down because the keeper is off and a floating a draws crowbar current
 xpau a pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire estimates
-cwg g vss 2f
-cwf f vss 2f
-cwa a vss 2f
-cwb b vss 2f
-cwqb qb vss 2f
-cwq q vss 5f
-cwr vr vss 2f
-cwv vb vss 2f
-cwy bypb vss 2f
-cwp pdb vss 2f
 .ends core_stage
 
 .subckt sentad_core vmon q0 q1 q2 q3 vr1 vr2 vr3 vr4 vb1 vb2 vb3 vb4 vbp clri byp pdi vdd vss
 
 * stages
-* lrg holds tau_G between 245 and 265 ns at tt on every stage
+* Stages 3 and 4 steal at most about 0.3 of the coupled charge (n = 2), and
+* the MIM divider gives the rest of the ladder. lrg sets tau_G near 250 ns at tt.
 xs1 vmon q0 vr1 vb1 vbp clri byp pdi vdd vss core_stage ncc=24 ndiv=1 ncf=1 n=1 lrg=68
-xs2 vmon q1 vr2 vb2 vbp clri byp pdi vdd vss core_stage ncc=14 ndiv=7 ncf=2 n=1 lrg=100
-xs3 vmon q2 vr3 vb3 vbp clri byp pdi vdd vss core_stage ncc=12 ndiv=8 ncf=1 n=6 lrg=112
-xs4 vmon q3 vr4 vb4 vbp clri byp pdi vdd vss core_stage ncc=10 ndiv=14 ncf=1 n=5 lrg=90
-
-* wire estimates
-cwvmon vmon vss 10f
+xs2 vmon q1 vr2 vb2 vbp clri byp pdi vdd vss core_stage ncc=14 ndiv=7 ncf=2 n=1 lrg=103
+xs3 vmon q2 vr3 vb3 vbp clri byp pdi vdd vss core_stage ncc=12 ndiv=11 ncf=2 n=2 lrg=84
+xs4 vmon q3 vr4 vb4 vbp clri byp pdi vdd vss core_stage ncc=12 ndiv=25 ncf=2 n=2 lrg=37
 .ends sentad_core
