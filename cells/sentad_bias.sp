@@ -31,8 +31,8 @@ xp3 vss y p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 
 * 100 nA mirror cell. The wide short top device holds the long one's drain
 * near 80 mV, so a copy carries the same current whatever its own drain.
-.subckt bias_nin d g s mult=1 wb=0.5 wt=4
-xb mid g s s sky130_fd_pr__nfet_01v8 w={wb} l=1 ad={wb*0.29} as={wb*0.29} pd={2*(wb+0.29)} ps={2*(wb+0.29)} mult={mult}
+.subckt bias_nin d g s mult=1 wb=0.5 wt=4 lb=1
+xb mid g s s sky130_fd_pr__nfet_01v8 w={wb} l={lb} ad={wb*0.29} as={wb*0.29} pd={2*(wb+0.29)} ps={2*(wb+0.29)} mult={mult}
 xt d g mid s sky130_fd_pr__nfet_01v8 w={wt} l=0.3 ad={wt*0.29} as={wt*0.29} pd={2*(wt+0.29)} ps={2*(wt+0.29)} mult={mult}
 .ends
 
@@ -150,8 +150,10 @@ xbt43 trim4_3_b trim4_3_i vdd vss bias_inv
 xhold ibias pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpdsw vbi pd_b ibias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdswp vbi pd_i ibias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2% wider than the copies, which trims the chain to 50 nA units
-xin vbi vbi vss bias_nin m=10 mult=10 wb=0.51 wt=4.08
+* 2% wider than the copies, which trims the chain to 50 nA units. The input
+* pair and the master line are four times the cell's area, because every stage's
+* dV follows their match.
+xin vbi vbi vss bias_nin m=10 mult=10 wb=1.02 wt=4.08 lb=2
 xparki vbi pd_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wake copies of the lines, parked when off
@@ -184,8 +186,8 @@ xkp vbp kick vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1
 xki vdd kick vbi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * master source line
-xsm vbm vbi vss bias_nin m=10 mult=10
-xdm vbm vbm vdd bias_punit m=20 mult=20
+xsm vbm vbi vss bias_nin m=10 mult=10 wb=1 lb=2
+xdm vbm vbm vdd bias_punit m=40 mult=40 l=3.36
 xpum vbm pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsmw vbm_boost vbi_wake vss bias_nin m=20 mult=20
 xdmw vbm_boost vbm_boost vdd bias_punit m=40 mult=40
@@ -193,7 +195,7 @@ xdmwe vbm_boost wake vbm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xdmwp vbm_boost wake_b vbm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sink line, for the dacs and the source lines
-xfn vbn vbm vdd bias_punit m=20 mult=20
+xfn vbn vbm vdd bias_punit m=40 mult=40 l=3.36
 xrn vbn vbn vss bias_nunit m=20 mult=20
 xpdn vbn pd_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfnw vbn_boost vbm_wake vdd bias_punit m=160 mult=160
