@@ -40,8 +40,55 @@ Wide PMOS sources fall in another model bin
    250 nA at the same gate voltage, and nf=5 selects a bin on which ngspice
    aborts. Every PMOS current source is built from copies of the unit.
 
+Threshold spread from the filter mirror's standing current
+   The first cut spread its untrimmed thresholds by 9.3, 8.6, 23 and 26%
+   sigma over mean (30 samples). A run that shifted one device's threshold
+   voltage by 10 mV and bisected the threshold again showed that a 10 mV
+   shift on the filter diode of stage 3 moved its threshold by 29%, and its
+   PMOS bias by 17%. The mirror's standing output (six units of 50 nA)
+   against its return leg flows through R_G and R_sh, so a few percent of
+   mismatch moved the gate's rest by tens of millivolts. Stages 3 and 4 now
+   use two mirror units instead of six and five, with more of the ladder in
+   the MIM divider, the diode and mirror units are 2 x 1 um and the bias and
+   return PMOS 2 x 8 um. The 12-sample spread at code 8 fell to 6.7, 8.5,
+   8.0 and 10.9%.
+
+Longer sense pair raises V_dyn
+   The sense NMOS and its replica went from 1 x 2 um to 4 um2 each for a
+   smaller pair offset. The thresholds rose by about 5% at code 8, because
+   the longer device needs more overdrive to discharge node A against the
+   keeper within the pulse. VR rose by 38 mV, which the wider trim range
+   below needs at code 15.
+
 Bias and wake-up
 ----------------
+
+Trim range short of the untrimmed spread
+   With I_sh = (9 + code) x 50 nA the trim corrected untrimmed errors from
+   -27% to +77% only. The DAC now gives I_sh = (2 + code) x 100 nA into a
+   150 kohm R_sh, so dV stays 0.15 V at code 8 and code 15 lifts the
+   threshold by 1.55 to 1.71 times (code 8 and code 15 bisected at tt,
+   ss_cold and ff_hot), which corrects -35% to -41% at the worst corner.
+   Code 0 corrects more than +130%. A step is about 9% of the nominal
+   threshold, so the nearest code leaves at most about 4.5%.
+
+Scaled current cells change the replica current
+   A first try kept 50 nA units with cells 1.7 times wider. The wider PMOS
+   source cell fell in another model bin and delivered less than the sink,
+   so the replica current dropped, VR fell by 70 mV and the thresholds rose
+   by 37% at code 8. The DAC units are now pairs of the unchanged 50 nA
+   cells.
+
+Bias chain mismatch moves every stage
+   Shifting one device of the bias chain by 10 mV moved the Q[0] threshold
+   by 22 to 26% for the input pair, 13 to 14% for the master PMOS line and
+   at least 22% for the sink line and the trim source line. dV follows the
+   trim current through three mirrors, so their mismatch added about 7% to
+   every stage's spread. The input pair and the master line now have four
+   times the area, which brought the 12-sample spread to 5.6, 7.1, 7.6 and
+   9.4% and left the wake-up bench at ss_cold with no wrong trial. The sink
+   line and the trim source line were left at their size, because their
+   cells are shared with the DAC copies.
 
 Settling through R_sh alone is too slow
    Without a wake replica the gate settles through R_sh and the replica's
