@@ -76,10 +76,12 @@ xpau a pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 .subckt sentad_core vmon q0 q1 q2 q3 vr1 vr2 vr3 vr4 vb1 vb2 vb3 vb4 vbp clri byp pdi vdd vss
 
 * stages
-* Stages 3 and 4 steal at most about 0.3 of the coupled charge (n = 2), and
-* the MIM divider gives the rest of the ladder. lrg sets tau_G near 250 ns at tt.
+* Stages 3 and 4 keep one Cf unit, because the filter node recovers from a
+* pulse's falling edge at I_F and a larger Cf left the next, smaller pulse with
+* less steal. The MIM divider gives the rest of the ladder. lrg sets tau_G near
+* 250 ns at tt.
 xs1 vmon q0 vr1 vb1 vbp clri byp pdi vdd vss core_stage ncc=24 ndiv=1 ncf=1 n=1 lrg=68
-xs2 vmon q1 vr2 vb2 vbp clri byp pdi vdd vss core_stage ncc=14 ndiv=7 ncf=2 n=1 lrg=103
-xs3 vmon q2 vr3 vb3 vbp clri byp pdi vdd vss core_stage ncc=12 ndiv=11 ncf=2 n=2 lrg=84
-xs4 vmon q3 vr4 vb4 vbp clri byp pdi vdd vss core_stage ncc=12 ndiv=25 ncf=2 n=2 lrg=37
+xs2 vmon q1 vr2 vb2 vbp clri byp pdi vdd vss core_stage ncc=14 ndiv=7 ncf=2 n=1 lrg=88
+xs3 vmon q2 vr3 vb3 vbp clri byp pdi vdd vss core_stage ncc=12 ndiv=16 ncf=1 n=2 lrg=58
+xs4 vmon q3 vr4 vb4 vbp clri byp pdi vdd vss core_stage ncc=12 ndiv=32 ncf=1 n=2 lrg=17
 .ends sentad_core
