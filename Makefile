@@ -7,7 +7,7 @@ MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PLOT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all function test pytest signoff clean layout plots
+.PHONY: all function test pytest signoff clean layout plots crossed
 
 all: function
 
@@ -39,6 +39,11 @@ plots: doc/sentad_core_layout.png
 
 doc/sentad_core_layout.png: build/layout/sentad_core.gds layout/plot.py
 	$(PLOT_PYTHON) layout/plot.py $< $@
+
+# once outside CI: the crossings of corners that the locked corners do not visit
+crossed: layout
+	$(SIGNOFF) run signoff/crossed/sentad_crossed.toml -j $(JOBS)
+	$(SIGNOFF) run signoff/crossed/sentad_core_crossed.toml -j $(JOBS)
 
 clean:
 	rm -rf build

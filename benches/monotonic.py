@@ -11,14 +11,19 @@ LARGEST_NEGATIVE = 0.5
 
 
 def run(setup, session, figure):
-    codes = bench.Trials(session, setup, search=True).trim()
-    bench.log(f"trimmed codes {codes}")
+    search = bench.Trials(session, setup, search=True)
+    codes = search.trim()
+    ends = measure.count_end_codes(codes, bench.CODES)
+    bench.log(f"trimmed codes {codes}, {ends} at code 0 or {bench.CODES - 1}")
 
-    corner = bench.Trials(session, setup)
-    transitions = corner.thresholds(codes)
+    searched = search.count
+    corner = search if bench.at_search_conditions(setup) else bench.Trials(session, setup)
+    begun, first = corner.count, len(corner.record)
+    transitions = corner.thresholds(codes, bench.TRIMMED)
+    errors = [measure.error_pct(value, target) for value, target in zip(transitions, bench.TARGETS)]
     for amplitude in GRID:
         corner.pulse(amplitude, codes)
-    trials = [(trial.amplitude, trial.bits) for trial in corner.record]
+    trials = [(trial.amplitude, trial.bits) for trial in corner.record[first:]]
     bubbles, reversals = measure.count_bubbles(trials), measure.count_reversals(trials)
     bench.log(f"transitions {', '.join(f'{value:.4f}' for value in transitions)} V; {bubbles} bubbles, {reversals} reversals")
     for amplitude, bits in sorted(trials):
@@ -46,7 +51,11 @@ def run(setup, session, figure):
     figure("negative_changes", changes)
     figure("first_set_v", transitions[0])
     figure("negative_share", negative_share)
-    bench.log(f"{corner.count} trials at the corner")
+    for stage, error in enumerate(errors):
+        figure(f"thr{stage + 1}_err_pct", error)
+    figure("worst_err_pct", measure.worst_error(errors))
+    figure("end_codes", ends)
+    bench.log(f"{searched} trials in the search, {corner.count - begun} at the corner")
 
 
 if __name__ == "__main__":

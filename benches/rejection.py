@@ -10,10 +10,13 @@ STEP = 0.1
 
 
 def run(setup, session, figure):
-    codes = bench.Trials(session, setup, search=True).trim()
+    search = bench.Trials(session, setup, search=True)
+    codes = search.trim()
     bench.log(f"trimmed codes {codes}")
 
-    corner = bench.Trials(session, setup)
+    searched = search.count
+    corner = search if bench.at_search_conditions(setup) else bench.Trials(session, setup)
+    begun = corner.count
     clear = (0,) * len(bench.TARGETS)
     step_changes, step_share, tau = 0, None, None
     for height in (STEP, -STEP):
@@ -26,11 +29,19 @@ def run(setup, session, figure):
     bits, ramp_share = corner.ramp(codes, *RAMP)
     bench.log(f"ramp {RAMP[0]} V to {RAMP[1]} V: {measure.code_text(bits)}, gate share {ramp_share:.3f}")
 
+    # the untrimmed error is printed for each corner here, at the corner's own supply and temperature,
+    # because this bench runs once a corner with no mismatch samples
+    untrimmed = corner.thresholds([bench.MID_CODE] * len(bench.TARGETS), bench.UNTRIMMED)
+    bench.log(f"thresholds at code {bench.MID_CODE} {', '.join(f'{value:.4f}' for value in untrimmed)} V")
+
     figure("ramp_changes", measure.count_changed_bits(clear, bits))
     figure("step_changes", step_changes)
     figure("ramp_share", ramp_share)
     figure("step_share", step_share)
     figure("tau_g_ns", tau / bench.NS)
+    for stage, target in enumerate(bench.TARGETS):
+        figure(f"thr{stage + 1}_untrimmed_err_pct", measure.error_pct(untrimmed[stage], target))
+    bench.log(f"{searched} trials in the search, {corner.count - begun} at the corner")
 
 
 if __name__ == "__main__":

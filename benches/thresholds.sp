@@ -5,7 +5,7 @@ sentad thresholds at mid trim code
 .include benches/trial.sp
 
 .param vdd=1.8 vmon=1.8
-.option noinit klu itl1=500
+.option noinit klu itl1=500 bypass=1 trtol=15
 
 .control
 set num_threads=1
@@ -21,14 +21,15 @@ set half = $&half_level
 * loop vectors go in the const plot, because each run's own plot is left behind by the next run
 setplot const
 
-* bisection of each threshold from 0.05 to 1.2 V, ten trials each
+* bisection of each threshold from 0.6 to 1.4 times its target, six trials each
+compose targets values 0.20 0.32 0.50 0.80
 let thresholds = vector(4)
 let stage = 0
 while stage < 4
-  let low = 0.05
-  let high = 1.2
+  let low = 0.6 * targets[stage]
+  let high = 1.4 * targets[stage]
   let step = 0
-  while step < 10
+  while step < 6
     let amplitude = (low + high) / 2
     let top_level = $rest + amplitude
     set top = $&top_level

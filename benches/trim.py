@@ -13,16 +13,13 @@ def run(setup, session, figure):
         figure(f"code{stage + 1}", code)
 
     corner = bench.Trials(session, setup)
-    trimmed = corner.thresholds(codes)
-    untrimmed = corner.thresholds([bench.MID_CODE] * len(codes))
+    trimmed = corner.thresholds(codes, bench.TRIMMED)
     for stage, target in enumerate(bench.TARGETS):
         figure(f"thr{stage + 1}_err_pct", measure.error_pct(trimmed[stage], target))
-    for stage, target in enumerate(bench.TARGETS):
-        figure(f"thr{stage + 1}_untrimmed_err_pct", measure.error_pct(untrimmed[stage], target))
-    bench.log(f"trimmed thresholds {', '.join(f'{value:.4f}' for value in trimmed)} V; at code 8 {', '.join(f'{value:.4f}' for value in untrimmed)} V")
-    bench.log(f"{search.count + corner.count} trials")
+    bench.log(f"trimmed thresholds {', '.join(f'{value:.4f}' for value in trimmed)} V")
 
-    figure("function_errors", bench.function_errors(session, setup, codes))
+    figure("function_errors", bench.function_errors(corner, codes))
+    bench.log(f"{search.count} trials in the search, {corner.count} at the corner with the function sequence")
 
 
 if __name__ == "__main__":

@@ -24,14 +24,15 @@ set half = $&half_level
 * loop vectors go in the const plot, because each run's own plot is left behind by the next run
 setplot const
 
-* settled thresholds, ten bisection steps each
+* settled thresholds, five bisection steps each from 0.5 to 1.5 times the target
+compose targets values 0.20 0.32 0.50 0.80
 let thresholds = vector(4)
 let stage = 0
 while stage < 4
-  let low = 0.05
-  let high = 1.2
+  let low = 0.5 * targets[stage]
+  let high = 1.5 * targets[stage]
   let step = 0
-  while step < 10
+  while step < 5
     let amplitude = (low + high) / 2
     let top_level = $rest + amplitude
     set top = $&top_level

@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed twice before design work, by reading and hand
-calculation. The first review found R1 to R8, the second S1 and S2. Each row
-gives the failing case, its severity, the fix taken into the design and the
-run that covers it today. A row whose run does not exist yet says so.
+calculation. The first review found R1 to R8, the second S1 and S2. Once the
+first cut met its rows on the schematic, the plan for the remaining work was
+reviewed again against the built netlists and found T1 to T6. Each row gives
+the failing case, its severity, the fix taken into the design and the run that
+covers it today. A row whose run does not exist yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +82,8 @@ run that covers it today. A row whose run does not exist yet says so.
      - plan error
      - The drawn core gets its own configuration of kind analog, and the
        layout fault is listed there.
-     - comes with the drawn core, which is not drawn yet (listed as pending)
+     - the layout fault (one Cf unit of stage 2 strapped to stage 3), which
+       fails lvs in the configuration of the drawn core
    * - S1
      - A -0.5 V pulse that starts shortly before CLR or the wake interval
        ends is partly undone by the bypass, and its return edge then lifts
@@ -100,3 +103,60 @@ run that covers it today. A row whose run does not exist yet says so.
      - IBIAS must be settled before PD falls. The control logic will hold PD
        until its reference-ready input is asserted.
      - not built yet: the control logic (listed as pending)
+   * - T1
+     - The first cut's CI took about 300 CPU-minutes, which on a 2-core
+       machine passes CI's 120-minute limit before extraction and the later
+       model and flow are added.
+     - serious
+     - Trial time was cut first, then trial counts were sized to each row's
+       resolution, and the trim search uses the trim's linearity. CI is
+       budgeted at 150 CPU-minutes in all.
+     - the CPU time that CI prints beside its wall time, and the table of
+       CPU-minutes by bench in the README
+   * - T2
+     - The trim corrected untrimmed errors from -27% to +77% only, while the
+       filter mirrors of stages 3 and 4 spread their thresholds by 23% and
+       26% sigma, partly through the mirror's standing output against its
+       return leg.
+     - serious
+     - The filter mirrors were sized for area with at most two output units,
+       the input pair and master line of the bias chain were enlarged, and
+       the trim DAC now gives (2 + code) x 100 nA, which corrects at least
+       -35% at every corner.
+     - monotonic bench under mismatch (each of 10 samples trimmed within 20%,
+       a row of the project's own), thr1_sigma to thr4_sigma (stretch), the
+       trim bench at every corner
+   * - T3
+     - The model takes its parameters from the netlist under test, so a
+       circuit fault moves the model with it and model_agreement stays met.
+     - serious
+     - A row of the project's own will hold the model's own Q[0] threshold
+       at code 8 within 20% of 0.20 V, and the circuit fault moves it well
+       past that bound.
+     - not built yet: the model (listed as pending)
+   * - T4
+     - The controller reported ready before the macro was armed, both after
+       a trim load and after a firmware clear.
+     - serious
+     - RDY is to be low whenever the latches are held clear, and the
+       controller is to read the code and report ready only from the
+       synchronised RDY. A trim load is to keep CLR for 25 clocks after the
+       code changes.
+     - not built yet: RDY still follows only power-down and the wake
+       interval, and the control logic does not exist (both listed as
+       pending)
+   * - T5
+     - The extracted core is flat, so probes of inner nodes in the command
+       benches named nodes that do not exist there.
+     - serious
+     - The command benches read the netlist that signoff gives them and name
+       each inner node in the form it has there.
+     - every row of the macro's configuration, which runs on the extracted
+       core
+   * - T6
+     - The overlap deck placed its negative pulses by the typical corner's
+       wake timing, so away from tt it did not try the case that it names.
+     - margin
+     - The overlap bench finds each corner's own release edges in a first
+       transient and places the pulses against them in a second.
+     - negative_overlap at every corner

@@ -18,11 +18,18 @@ TRIAL = ROOT / "benches" / "trial.sp"
 TARGETS = (0.20, 0.32, 0.50, 0.80)
 MID_CODE = 8
 CODES = 16
-SPAN = (0.4, 1.6)
-STEPS = 8
-TRIM_SPAN = 0.15
-TRIM_STEPS = 5
 SEARCH_TEMP, SEARCH_VDD = 27.0, 1.8
+
+# A threshold follows K (TRIM_OFFSET + code), where the offset is the DAC's fixed part of I_sh plus the
+# latch's dynamic overdrive, both in DAC units: about 2 + 0.75 for I_sh = (2 + code) x 100 nA, from
+# thresholds bisected at codes 0, 8 and 15 at tt.
+TRIM_OFFSET = 2.75
+
+# bisection brackets as shares of the target, with their step counts
+# a trimmed threshold is held to 20%, so its bracket ends just past that and 5 steps resolve 1.6%
+TRIMMED = (0.75, 1.25, 5)
+# the untrimmed spread under mismatch is wide, and 5 steps resolve 3.1% of the target
+UNTRIMMED = (0.5, 1.5, 5)
 
 # a trial starts from its own operating point with CLR asserted, so CLR needs no length of its own,
 # and the pulse waits ARM because the latches stay clear for up to about 140 ns after CLR falls
@@ -36,18 +43,70 @@ MAX_STEP = 20 * NS
 # the wake timer releases the latches on an internal edge with no source breakpoint near it, and a
 # 20 ns step can jump across that edge and land the latches in the wrong state
 WAKE_MAX_STEP = 5 * NS
+# The schmitt trigger that ends the wake interval switches where its timer tap has nearly settled,
+# and the edge moves by about 100 ns with the time steps taken before it (480 or 573 ns after PD
+# release at tt). A run across it carries a source with breakpoints MARK apart over WAKE_WINDOW
+# after each PD release, which holds the edge within about 1 ns whatever else the run holds.
+MARK = 1 * NS
+WAKE_WINDOW = (200 * NS, 1000 * NS)
 
 # Newton needs about 150 iterations for the operating point of the whole macro; with the default
-# limit of 100 it fell back to gmin stepping, which took four times as long for the same solution
-OPTIONS = ".option noinit klu itl1=500"
+# limit of 100 it fell back to gmin stepping, which took four times as long for the same solution.
+# Device bypass and a looser truncation error (trtol 15 for 7) take a pulse trial from about 2.2 to
+# 1.3 CPU-s and moved no threshold by more than 0.3%, but they move the schmitt edges of the wake and
+# clear-hold timers (the end of the wake interval by about 95 ns at tt), so a run that relies on
+# those edges goes back to the defaults.
+OPTIONS = ".option noinit klu itl1=500 bypass=1 trtol=15"
+TIMER_OPTIONS = ("bypass=0 trtol=7", "bypass=1 trtol=15")
 
 OUTPUTS = ("q0", "q1", "q2", "q3")
-GATE, REFERENCE, REPLICA = "xdut.xcore.xs1.g", "xdut.vb1", "xdut.vr1"
-PROBES = (GATE, REFERENCE, REPLICA)
+REFERENCE, REPLICA = "xdut.vb1", "xdut.vr1"
+PROBES = ("gate", "reference", "replica")
 
 
 class SetupError(RuntimeError):
     """The bench was started without what signoff gives it."""
+
+
+def _netlist_cards(text):
+    cards = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line)
+    return [card.split("$")[0].split(";")[0].lower().split() for card in cards]
+
+
+def gate_probe(netlist):
+    """The gate of stage 1 as the netlist names it: xs1.g in the schematic, xs1_g in the flat extracted core."""
+    try:
+        text = Path(netlist).read_text(errors="replace")
+    except OSError as error:
+        raise SetupError(f"cannot read the netlist {netlist}: {error}") from None
+    subcircuits, body = {}, None
+    for words in _netlist_cards(text):
+        if words[0] == ".subckt" and len(words) > 1:
+            body = subcircuits.setdefault(words[1], [])
+            body.append([word for word in words[2:] if "=" not in word])
+        elif words[0] == ".ends":
+            body = None
+        elif body is not None:
+            body.append([word for word in words if "=" not in word])
+    core = subcircuits.get("sentad_core")
+    if core is None:
+        raise SetupError(f"the netlist {netlist} holds no sentad_core")
+    nodes = set(core[0]) | {word for card in core[1:] for word in card[1:]}
+    stage = next((card for card in core[1:] if card[0] == "xs1"), None)
+    hierarchical = stage is not None and any("g" in card for card in subcircuits.get(stage[-1], []))
+    flat = "xs1_g" in nodes
+    if hierarchical == flat:
+        found = "both xs1.g and xs1_g" if flat else "neither xs1.g nor xs1_g"
+        raise SetupError(f"sentad_core in {netlist} has {found}, so the gate of stage 1 cannot be probed")
+    return "xdut.xcore.xs1.g" if hierarchical else "xdut.xcore.xs1_g"
 
 
 @dataclasses.dataclass
@@ -80,6 +139,11 @@ class Setup:
                    environment.get("SIGNOFF_CORNER", ""), values["SIGNOFF_VDD"], values["SIGNOFF_TEMP"], values["SIGNOFF_VMON"])
 
 
+def at_search_conditions(setup):
+    """Whether the corner itself runs at 27 C and 1.8 V, so that the search deck serves for it too."""
+    return (setup.temp, setup.vdd, setup.vmon) == (SEARCH_TEMP, SEARCH_VDD, SEARCH_VDD)
+
+
 def write_deck(setup, name, body, search=False):
     """A deck in the work folder on the corner's header, or at 27 C and 1.8 V on the corner's process."""
     lines = [f"sentad {name}", f".include {setup.header}"]
@@ -107,12 +171,14 @@ class Trials:
     and reset would parse the whole circuit again for every trial.
     """
 
-    def __init__(self, session, setup, search=False):
+    def __init__(self, session, setup, search=False, extra=""):
         self.session = session
         self.vdd = SEARCH_VDD if search else setup.vdd
         self.vmon = SEARCH_VDD if search else setup.vmon
-        self.session.load(write_deck(setup, "search" if search else "corner", f".include {TRIAL}", search))
+        self.probes = {"gate": gate_probe(setup.netlist), "reference": REFERENCE, "replica": REPLICA}
+        self.session.load(write_deck(setup, "search" if search else "corner", f".include {TRIAL}\n{extra}", search))
         self.sources = {}
+        self.timers = False
         self.count = 0
         self.record = []
 
@@ -122,21 +188,36 @@ class Trials:
             self.session.command(f"alter @{source}[pwl] = [ {values} ]")
             self.sources[source] = points
 
-    def run(self, codes, vmon, stop, reads, probes=()):
-        """One transient from the operating point with CLR asserted; the bits at each read time and the probed waveforms."""
+    def run(self, codes, vmon, stop, reads, probes=(), clear=None, power_down=None, largest=MAX_STEP, timers=False):
+        """One transient from the operating point with CLR asserted; the bits at each read time and the waveforms.
+
+        probes name roles of self.probes or nodes. clear and power_down hold (time, share of VDD) breakpoints,
+        and a stage's code may be a list of (time, code) breakpoints. timers marks a run that relies on
+        the edges of the wake or clear-hold timer.
+        """
         for stage, code in enumerate(codes):
+            steps = code if isinstance(code, (list, tuple)) else [(0.0, code), (1.0, code)]
             for bit in range(4):
-                level = self.vdd * ((code >> bit) & 1)
-                self._set(f"v.xtrim{stage + 1}_{bit}.vdrive", ((0.0, level), (1.0, level)))
+                self._set(f"v.xtrim{stage + 1}_{bit}.vdrive", tuple((time, self.vdd * ((value >> bit) & 1)) for time, value in steps))
+        clear = clear or ((0.0, 1), (T_CLEAR, 1), (T_CLEAR + EDGE, 0))
+        power_down = power_down or ((0.0, 0), (1.0, 0))
+        if clear[0][1] != 1:
+            raise SetupError("a trial must start with CLR asserted")
         self._set("vvmon", tuple(vmon))
-        self._set("vclr", ((0.0, self.vdd), (T_CLEAR, self.vdd), (T_CLEAR + EDGE, 0.0)))
-        self.session.transient(STEP, stop, [f"v({node})" for node in (*OUTPUTS, *probes)], MAX_STEP)
+        self._set("vclr", tuple((time, self.vdd * level) for time, level in clear))
+        self._set("vpd", tuple((time, self.vdd * level) for time, level in power_down))
+        if timers != self.timers:
+            self.session.command("option " + TIMER_OPTIONS[0 if timers else 1])
+            self.timers = timers
+        nodes = {probe: self.probes.get(probe, probe) for probe in probes}
+        self.session.transient(STEP, stop, [f"v({node})" for node in (*OUTPUTS, *nodes.values())], largest)
         self.count += 1
         times = self.session.vector("time")
         outputs = [self.session.vector(f"v({node})") for node in OUTPUTS]
         bits = [measure.read_bits([measure.value_at(times, values, read, f"v({node})") for node, values in zip(OUTPUTS, outputs)],
                                   self.vdd) for read in reads]
-        waves = {node: self.session.vector(f"v({node})") for node in probes}
+        waves = {probe: self.session.vector(f"v({node})") for probe, node in nodes.items()}
+        waves.update(zip(OUTPUTS, outputs))
         return bits, times, waves
 
     def excursion(self, amplitude, final=0.0, second=None):
@@ -161,13 +242,14 @@ class Trials:
         value, _ = measure.bisect_threshold(lambda amplitude: bool(self.pulse(amplitude, codes)[stage]), low, high, steps)
         return value
 
-    def thresholds(self, codes):
-        """Each threshold bisected between 0.4 and 1.6 times its target."""
+    def thresholds(self, codes, bracket):
+        """Each threshold bisected over a bracket (low and high share of its target, steps)."""
+        low_share, high_share, steps = bracket
         values = []
         for stage, target in enumerate(TARGETS):
-            low, high = target * SPAN[0], target * SPAN[1]
-            values.append(self.threshold(stage, codes, low, high, STEPS))
-            if min(values[-1] - low, high - values[-1]) < (high - low) / 2**STEPS:
+            low, high = target * low_share, target * high_share
+            values.append(self.threshold(stage, codes, low, high, steps))
+            if min(values[-1] - low, high - values[-1]) < (high - low) / 2**steps:
                 log(f"stage {stage + 1} threshold sits at an end of its bracket, {low:.4f} V to {high:.4f} V")
         return values
 
@@ -175,16 +257,17 @@ class Trials:
         """Nearest code of each stage, one stage at a time with the others at the mid code."""
         codes = [MID_CODE] * len(TARGETS)
         for stage, target in enumerate(TARGETS):
-            def with_code(code):
+            def sets(code, amplitude):
                 trial = list(codes)
                 trial[stage] = code
-                return trial
+                return bool(self.pulse(amplitude, trial)[stage])
 
-            codes[stage], measured = measure.nearest_code(
-                lambda code: bool(self.pulse(target, with_code(code))[stage]),
-                lambda code, low, high: self.threshold(stage, with_code(code), low, high, TRIM_STEPS),
-                target, CODES, TRIM_SPAN)
-            log(f"stage {stage + 1}: code {codes[stage]} from " + ", ".join(f"{code}: {value:.4f} V" for code, value in measured.items()))
+            codes[stage], trials = measure.trim_code(sets, target, TRIM_OFFSET, CODES)
+            log(f"stage {stage + 1}: code {codes[stage]} from " +
+                ", ".join(f"{code} at {amplitude:.4f} V {'set' if result else 'clear'}" for code, amplitude, result in trials))
+        ends = measure.count_end_codes(codes, CODES)
+        if ends:
+            log(f"{ends} of {len(codes)} stages trimmed to code 0 or {CODES - 1}, at the end of the trim range")
         return codes
 
     def shifted(self, codes, amplitude):
@@ -208,8 +291,8 @@ class Trials:
         (bits,), times, waves = self.run(codes, self.excursion(height, final=height), read + 5 * NS, [read], PROBES)
         decay = None
         if height > 0:
-            rest = measure.value_at(times, waves[REFERENCE], T_PULSE - 2 * NS, "v(vb1)")
-            decay = measure.decay_time(times, waves[GATE], rest, T_PULSE, read)
+            rest = measure.value_at(times, waves["reference"], T_PULSE - 2 * NS, "v(vb1)")
+            decay = measure.decay_time(times, waves["gate"], rest, T_PULSE, read)
         return bits, gate_share(times, waves, T_PULSE, read), decay
 
     def ramp(self, codes, start, stop, duration):
@@ -227,25 +310,33 @@ def gate_share(times, waves, start, stop):
     a share of 1 then means that the gate reached VR_1.
     """
     rest = T_PULSE - 2 * NS
-    reference = measure.value_at(times, waves[REFERENCE], rest, "v(vb1)")
-    shift = measure.value_at(times, waves[REPLICA], rest, "v(vr1)") - reference
-    moving = measure.peak_share(times, waves[GATE], waves[REFERENCE], shift, start, stop)
-    share = measure.peak_share(times, waves[GATE], [reference] * len(times), shift, start, stop)
+    reference = measure.value_at(times, waves["reference"], rest, "v(vb1)")
+    shift = measure.value_at(times, waves["replica"], rest, "v(vr1)") - reference
+    moving = measure.peak_share(times, waves["gate"], waves["reference"], shift, start, stop)
+    share = measure.peak_share(times, waves["gate"], [reference] * len(times), shift, start, stop)
     log(f"dV_1 {shift:.4f} V, peak gate share {share:.3f} against VB_1 at rest, {moving:.3f} against VB_1 as it moves")
     return share
 
 
-def function_errors(session, setup, codes):
-    """Wrong codes over the function sequence at the given trim codes."""
+def marker(releases):
+    """SPICE lines of a source whose breakpoints lie MARK apart over the wake window after each PD release."""
+    steps = range(round(WAKE_WINDOW[0] / MARK), round(WAKE_WINDOW[1] / MARK))
+    words = ["0 0"] + [f"{(release + step * MARK) / NS:.6g}n 0" for release in releases for step in steps]
+    lines = [" ".join(words[index:index + 12]) for index in range(0, len(words), 12)]
+    return "vmark mark 0 pwl(" + "\n+ ".join(lines) + ")\nrmark mark 0 1k\n"
+
+
+def function_errors(trials, codes):
+    """Wrong codes over the function sequence at the given trim codes, in the trial circuit."""
     timeline = sequence.build()
-    body = sequence.sources(timeline) + "".join(f".param code{stage + 1}={code}\n" for stage, code in enumerate(codes))
-    session.load(write_deck(setup, "function", body))
-    session.transient(STEP, timeline.stop, [f"v({node})" for node in OUTPUTS], WAKE_MAX_STEP)
-    times = session.vector("time")
-    outputs = [session.vector(f"v({node})") for node in OUTPUTS]
+    vmon = [(time, trials.vmon + level) for time, level in timeline.vmon]
+    steps = [[(0.0, code), (timeline.trim_alternate, code), (timeline.trim_alternate + EDGE, sequence.ALTERNATE_CODE),
+              (timeline.trim_back, sequence.ALTERNATE_CODE), (timeline.trim_back + EDGE, code)] for code in codes]
+    reads = [read for read, _ in timeline.reads]
+    found, _, _ = trials.run(steps, vmon, timeline.stop, reads, clear=timeline.clear, power_down=timeline.power_down,
+                             largest=WAKE_MAX_STEP, timers=True)
     wrong = 0
-    for read, expected in timeline.reads:
-        bits = measure.read_bits([measure.value_at(times, values, read) for values in outputs], setup.vdd)
+    for (read, expected), bits in zip(timeline.reads, found):
         text = measure.code_text(bits)
         wrong += text != expected
         log(f"function read at {read / NS:.0f} ns: {text}, expected {expected}")

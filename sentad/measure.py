@@ -74,40 +74,61 @@ def error_pct(value, target):
 
 # trim search
 
-def nearest_code(sets_at_target, threshold_between, target, codes=16, span=0.25):
-    """The trim code whose threshold is nearest the target, for thresholds that rise with the code.
+def trim_code(sets, target, offset, codes=16):
+    """The code whose threshold is nearest the target, for thresholds that follow K (offset + code).
 
-    sets_at_target(code) runs one pulse at the target amplitude. threshold_between(code, low, high)
-    bisects that code's threshold inside a bracket. The boundary code comes from a bisection over
-    the codes, then only its two neighbours around the target are measured.
+    sets(code, amplitude) runs one pulse and tells whether the stage set. A bisection over the codes
+    with pulses at the target finds the boundary code c, the largest that still sets. One pulse with
+    code c + 1 at target (offset + c + 1) / (offset + c + 0.5) then sets exactly when the threshold
+    midway between c and c + 1 lies below the target, so c + 1 is the nearer code. Returns the code
+    and the (code, amplitude, set) trials in order.
     """
-    target = _finite(target, "the target")
+    target, offset = _finite(target, "the target"), _finite(offset, "the trim offset")
     if target <= 0:
         raise MeasureError("the target must be positive")
-    passing, failing = -1, codes
-    while failing - passing > 1:
-        middle = (passing + failing) // 2
-        if sets_at_target(middle):
-            passing = middle
+    if not isinstance(codes, int) or codes < 2 or codes & (codes - 1):
+        raise MeasureError(f"a trim of {codes!r} codes is not a whole power of two")
+    if offset + 0.5 <= 0:
+        raise MeasureError(f"a trim offset of {offset:g} leaves the threshold at code 0 at or below zero")
+    trials = []
+
+    def pulse(code, amplitude):
+        result = sets(code, amplitude)
+        if not isinstance(result, bool):
+            raise MeasureError(f"the pulse at code {code} gave {result!r}, not set or clear")
+        trials.append((code, amplitude, result))
+        return result
+
+    # code 0 is never tried on its own: when nothing sets, the midpoint pulse below keeps code 0
+    low, high = 0, codes
+    while high - low > 1:
+        middle = (low + high) // 2
+        if pulse(middle, target):
+            low = middle
         else:
-            failing = middle
-    if passing < 0:
-        return 0, {}
-    if failing >= codes:
-        return codes - 1, {}
-    below = _finite(threshold_between(passing, target * (1 - span), target), f"the threshold at code {passing}")
-    above = _finite(threshold_between(failing, target, target * (1 + span)), f"the threshold at code {failing}")
-    measured = {passing: below, failing: above}
-    return pick_nearest(measured, target), measured
+            high = middle
+    if low == codes - 1:
+        return low, trials
+    midpoint = target * (offset + low + 1) / (offset + low + 0.5)
+    return (low + 1 if pulse(low + 1, midpoint) else low), trials
 
 
-def pick_nearest(thresholds, target):
-    """The code whose threshold is nearest the target; a tie goes to the lower code."""
-    if not thresholds:
-        raise MeasureError("no thresholds to choose from")
-    target = _finite(target, "the target")
-    distances = {code: abs(_finite(value, f"the threshold at code {code}") - target) for code, value in thresholds.items()}
-    return min(sorted(distances), key=lambda code: distances[code])
+def count_end_codes(trim_codes, codes=16):
+    """How many stages sit at code 0 or at the top code, where the trim may have run out of range."""
+    if not trim_codes:
+        raise MeasureError("no trim codes to count")
+    for code in trim_codes:
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < codes:
+            raise MeasureError(f"{code!r} is not a trim code from 0 to {codes - 1}")
+    return sum(code in (0, codes - 1) for code in trim_codes)
+
+
+def worst_error(errors):
+    """The error of largest magnitude, with its sign; the first of equal magnitudes."""
+    if not errors:
+        raise MeasureError("no errors to choose from")
+    values = [_finite(value, f"error {index}") for index, value in enumerate(errors)]
+    return max(values, key=abs)
 
 
 # codes
@@ -195,3 +216,37 @@ def decay_time(times, values, baseline, start, stop):
             crossing = points[index - 1] + share * (points[index] - points[index - 1])
             return crossing - points[peak_index]
     raise MeasureError("the excursion does not fall to 1/e of its peak inside the window")
+
+
+def falling_edges(times, values, level):
+    """Times at which a waveform falls through a level, interpolated between time points."""
+    _waveform(times, values, "the edge waveform")
+    level = _finite(level, "the edge level")
+    edges = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if before > level >= after and before != after:
+            share = (before - level) / (before - after)
+            edges.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return edges
+
+
+def peak(times, values, start, stop):
+    """Largest value over a window, with the window's ends interpolated."""
+    _waveform(times, values, "the waveform")
+    start, stop = _finite(start, "the window start"), _finite(stop, "the window end")
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"the window {start:.4g} s to {stop:.4g} s is not inside the run")
+    return max([_at(times, values, start), _at(times, values, stop)] + [value for time, value in zip(times, values) if start < time < stop])
+
+
+def first_falls(times, values, level, starts, stop):
+    """The first fall through a level after each start time, before the next start (or stop)."""
+    edges = falling_edges(times, values, level)
+    found = []
+    for start, end in zip(starts, [*starts[1:], stop]):
+        inside = [edge for edge in edges if start < edge < end]
+        if not inside:
+            raise MeasureError(f"no fall through {level:g} between {start:.4g} s and {end:.4g} s")
+        found.append(inside[0])
+    return found

@@ -42,8 +42,9 @@ FUNCTION = (
     Step(-0.50, "0000"),
     Step(0.41, "0011"),
     Step(-0.50, "0011", clear=False),
-    # code 15 raises every threshold by about 40%, so 0.36 V sets Q[0] alone
-    Step(0.36, "0001", trim="alternate"),
+    # code 15 raises every threshold by 1.5 to 1.7 times over the codes that trim picks, so 0.42 V
+    # lies above Q[0] and below Q[1] whatever the trimmed codes
+    Step(0.42, "0001", trim="alternate"),
     Step(0.41, "0011", trim="back"),
     Step(0.95, "1111"),
     Step(0.0, "0000", clear=False, power_down=True),

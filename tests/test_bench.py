@@ -59,7 +59,7 @@ def test_gate_share_against_the_armed_shift():
     reference = [0.49] * len(times)
     replica = [0.64] * len(times)
     gate = [0.49 + (0.075 if 500 * NS <= time <= 600 * NS else 0.0) for time in times]
-    waves = {bench.GATE: gate, bench.REFERENCE: reference, bench.REPLICA: replica}
+    waves = {"gate": gate, "reference": reference, "replica": replica}
     assert bench.gate_share(times, waves, 400 * NS, 900 * NS) == pytest.approx(0.5)
     assert bench.gate_share(times, waves, 700 * NS, 900 * NS) == pytest.approx(0.0)
     # a reference that sags with the gate leaves the share against its rest value
@@ -70,3 +70,119 @@ def test_gate_share_against_the_armed_shift():
     replica[int(bench.T_PULSE / NS) - 2] = math.nan
     with pytest.raises(measure.MeasureError):
         bench.gate_share(times, waves, 400 * NS, 900 * NS)
+
+
+# gate probe in either view
+
+HIERARCHICAL = """\
+.subckt core_stage vmon q vr vb vbp clri byp pdi vdd vss ncc=24
+xcc g vmon sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult={ncc} m={ncc}
+xmn a g vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
+.ends
+.subckt sentad_core vmon q0 q1 q2 q3 vr1 vr2 vr3 vr4 vb1 vb2 vb3 vb4 vbp clri byp pdi vdd vss
+xs1 vmon q0 vr1 vb1 vbp clri byp pdi vdd vss core_stage ncc=24
++ ndiv=1
+.ends
+"""
+
+FLAT = """\
+.subckt sentad_core vmon q0 q1 q2 q3 vr1 vr2 vr3 vr4 vb1 vb2 vb3 vb4 vbp clri byp pdi vdd vss
+X0 xs1_a xs1_g vss vss sky130_fd_pr__nfet_01v8 ad=0.29 as=0.29 pd=2.58 ps=2.58 w=1 l=2
+X1 xs1_g vmon sky130_fd_pr__cap_mim_m3_1 l=3 w=3
+.ends
+"""
+
+
+def netlist(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return path
+
+
+def test_gate_probe_in_the_schematic(tmp_path):
+    assert bench.gate_probe(netlist(tmp_path, HIERARCHICAL)) == "xdut.xcore.xs1.g"
+
+
+def test_gate_probe_in_the_flat_extracted_core(tmp_path):
+    assert bench.gate_probe(netlist(tmp_path, FLAT)) == "xdut.xcore.xs1_g"
+    assert bench.gate_probe(netlist(tmp_path, FLAT.upper().replace("SENTAD_CORE", "sentad_core"))) == "xdut.xcore.xs1_g"
+
+
+@pytest.mark.parametrize("text, reason", [
+    (HIERARCHICAL.replace("xmn a g", "xmn a gate").replace("xcc g", "xcc gate"), "neither"),
+    (FLAT.replace("xs1_g", "xs1_gate"), "neither"),
+    (HIERARCHICAL.replace("sentad_core", "sentad_top"), "no sentad_core"),
+    (HIERARCHICAL.replace("xs1 vmon", "xs1 xs1_g"), "both"),
+    ("", "no sentad_core"),
+])
+def test_gate_probe_fails_without_exactly_one_form(tmp_path, text, reason):
+    with pytest.raises(bench.SetupError, match=reason):
+        bench.gate_probe(netlist(tmp_path, text))
+
+
+def test_gate_probe_needs_the_netlist(tmp_path):
+    with pytest.raises(bench.SetupError, match="cannot read"):
+        bench.gate_probe(tmp_path / "absent.spice")
+
+
+# trial plumbing, on a stand-in for the ngspice session
+
+class RecordingSession:
+    def __init__(self, high=()):
+        self.commands, self.high, self.times = [], set(high), [index * NS for index in range(500)]
+
+    def load(self, path):
+        self.deck = path.read_text()
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def transient(self, step, stop, saved, largest=None):
+        self.saved = saved
+
+    def vector(self, name):
+        if name == "time":
+            return self.times
+        return [1.8 if name in self.high else 0.0] * len(self.times)
+
+
+def trials_on(tmp_path, session):
+    setup = bench.Setup.from_environment(environment(tmp_path))
+    setup.netlist.write_text(HIERARCHICAL)
+    return bench.Trials(session, setup)
+
+
+def test_trial_loads_codes_and_reads_bits(tmp_path):
+    session = RecordingSession(high=["v(q0)", "v(q1)"])
+    trials = trials_on(tmp_path, session)
+    assert trials.pulse(0.3, [5, 8, 8, 8]) == (1, 1, 0, 0)
+    alters = [command for command in session.commands if "xtrim1_" in command]
+    assert alters == ["alter @v.xtrim1_0.vdrive[pwl] = [ 0 1.62 1 1.62 ]", "alter @v.xtrim1_1.vdrive[pwl] = [ 0 0 1 0 ]",
+                      "alter @v.xtrim1_2.vdrive[pwl] = [ 0 1.62 1 1.62 ]", "alter @v.xtrim1_3.vdrive[pwl] = [ 0 0 1 0 ]"]
+    assert "v(xdut.xcore.xs1.g)" not in session.saved
+
+
+def test_timer_runs_go_back_to_the_default_options(tmp_path):
+    session = RecordingSession()
+    trials = trials_on(tmp_path, session)
+    trials.pulse(0.3, [8] * 4)
+    assert not any(command.startswith("option") for command in session.commands)
+    trials.run([8] * 4, [(0.0, 1.62)], 400 * NS, [], ["gate"], timers=True)
+    assert session.commands[-1] == "option bypass=0 trtol=7"
+    assert "v(xdut.xcore.xs1.g)" in session.saved
+    trials.pulse(0.3, [8] * 4)
+    assert session.commands[-1] == "option bypass=1 trtol=15"
+
+
+def test_trial_refuses_a_start_without_clear(tmp_path):
+    trials = trials_on(tmp_path, RecordingSession())
+    with pytest.raises(bench.SetupError, match="CLR asserted"):
+        trials.run([8] * 4, [(0.0, 1.62)], 400 * NS, [], clear=((0.0, 0), (1e-6, 0)))
+
+
+def test_search_deck_serves_only_a_corner_at_27_c_and_1v8(tmp_path):
+    assert bench.at_search_conditions(bench.Setup.from_environment(
+        environment(tmp_path, SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27", SIGNOFF_VMON="1.8")))
+    assert not bench.at_search_conditions(bench.Setup.from_environment(environment(tmp_path)))
+    assert not bench.at_search_conditions(bench.Setup.from_environment(
+        environment(tmp_path, SIGNOFF_VDD="1.8", SIGNOFF_TEMP="85", SIGNOFF_VMON="1.8")))

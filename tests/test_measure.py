@@ -45,59 +45,93 @@ def test_error_pct_sign_and_scale():
 
 # trim search
 
-def linear_thresholds(at_mid, step):
-    return {code: at_mid * (1 + step * (code - 8)) for code in range(16)}
+OFFSET = 10
 
 
-def search(thresholds, target):
+def linear_trim(gain, offset=OFFSET):
+    """A stage whose threshold is gain (offset + code), and the trials it saw."""
     trials = []
 
-    def sets_at_target(code):
-        trials.append(code)
-        return target >= thresholds[code]
+    def sets(code, amplitude):
+        trials.append((code, amplitude))
+        return amplitude >= gain * (offset + code)
 
-    def threshold_between(code, low, high):
-        trials.append(code)
-        return min(max(thresholds[code], low), high)
-
-    code, measured = measure.nearest_code(sets_at_target, threshold_between, target)
-    return code, measured, trials
+    return sets, trials
 
 
-def test_nearest_code_when_the_lower_neighbour_is_nearer():
-    thresholds = linear_thresholds(0.22, 0.05)
-    # code 6 gives 0.198, code 7 gives 0.209
-    code, measured, trials = search(thresholds, 0.20)
-    assert code == 6
-    assert set(measured) == {6, 7}
-    assert len(trials) <= 7
+def nearest_by_hand(gain, target, offset=OFFSET):
+    return min(range(16), key=lambda code: abs(gain * (offset + code) - target))
 
 
-def test_nearest_code_when_the_upper_neighbour_is_nearer():
-    thresholds = linear_thresholds(0.22, 0.05)
-    # code 6 gives 0.198, code 7 gives 0.209; 0.205 is nearer code 7, the first code that fails
-    code, _, _ = search(thresholds, 0.205)
-    assert code == 7
+def test_trim_takes_the_lower_code_when_it_is_nearer():
+    # codes 6 and 7 give 0.1968 and 0.2091 V against 0.20 V
+    sets, trials = linear_trim(0.0123)
+    code, record = measure.trim_code(sets, 0.20, OFFSET)
+    assert code == 6 == nearest_by_hand(0.0123, 0.20)
+    assert len(trials) == len(record) == 5
+    assert record[-1][:2] == (7, pytest.approx(0.20 * 17 / 16.5))
 
 
-def test_nearest_code_at_the_ends_of_the_range():
-    thresholds = linear_thresholds(0.20, 0.05)
-    assert search(thresholds, 0.05)[0] == 0
-    assert search(thresholds, 0.50)[0] == 15
+def test_trim_takes_the_first_failing_code_when_it_is_nearer():
+    # codes 6 and 7 give 0.1936 and 0.2057 V: 7 never sets at 0.20 V but is nearer
+    sets, _ = linear_trim(0.0121)
+    assert measure.trim_code(sets, 0.20, OFFSET)[0] == 7 == nearest_by_hand(0.0121, 0.20)
 
 
-def test_pick_nearest_in_both_orders():
-    assert measure.pick_nearest({5: 0.195, 6: 0.207}, 0.20) == 5
-    assert measure.pick_nearest({6: 0.207, 5: 0.195}, 0.20) == 5
-    assert measure.pick_nearest({5: 0.192, 6: 0.203}, 0.20) == 6
-    assert measure.pick_nearest({6: 0.203, 5: 0.192}, 0.20) == 6
+@pytest.mark.parametrize("gain", [0.0095, 0.0105, 0.0111, 0.0118, 0.0122, 0.0133, 0.0140, 0.0150])
+def test_trim_matches_the_nearest_code_over_the_range(gain):
+    sets, trials = linear_trim(gain)
+    assert measure.trim_code(sets, 0.20, OFFSET)[0] == nearest_by_hand(gain, 0.20)
+    assert len(trials) <= 5
 
 
-def test_pick_nearest_needs_values():
+def test_trim_at_the_ends_of_the_range():
+    # nothing sets even at code 0, and code 15 still sets
+    sets, trials = linear_trim(0.03)
+    assert measure.trim_code(sets, 0.20, OFFSET)[0] == 0
+    sets, trials = linear_trim(0.005)
+    assert measure.trim_code(sets, 0.20, OFFSET)[0] == 15
+    assert len(trials) == 4
+
+
+def test_trim_follows_the_offset():
+    # codes 6 and 7 give 0.189 and 0.210 V: 7 is nearer, which an offset of 10 would miss
+    sets, trials = linear_trim(0.021, offset=3)
+    assert measure.trim_code(sets, 0.20, 3)[0] == nearest_by_hand(0.021, 0.20, 3) == 7
+    assert trials[-1] == (7, pytest.approx(0.20 * 10 / 9.5))
+    sets, _ = linear_trim(0.021, offset=3)
+    assert measure.trim_code(sets, 0.20, OFFSET)[0] == 6
+
+
+@pytest.mark.parametrize("target, offset, codes", [(0.0, OFFSET, 16), (math.nan, OFFSET, 16), (0.2, math.nan, 16),
+                                                   (0.2, -1, 16), (0.2, OFFSET, 12), (0.2, OFFSET, 16.0)])
+def test_trim_refuses_bad_inputs(target, offset, codes):
+    sets, _ = linear_trim(0.012)
     with pytest.raises(measure.MeasureError):
-        measure.pick_nearest({}, 0.2)
-    with pytest.raises(measure.MeasureError):
-        measure.pick_nearest({5: math.nan, 6: 0.21}, 0.2)
+        measure.trim_code(sets, target, offset, codes)
+
+
+def test_trim_refuses_a_pulse_that_reads_nothing():
+    with pytest.raises(measure.MeasureError, match="not set or clear"):
+        measure.trim_code(lambda code, amplitude: None, 0.20, OFFSET)
+
+
+def test_end_codes_are_counted():
+    assert measure.count_end_codes([0, 8, 15, 7]) == 2
+    assert measure.count_end_codes([1, 14, 8, 8]) == 0
+    for garbled in ([], [8, 16], [8, -1], [8, 7.5], [8, None]):
+        with pytest.raises(measure.MeasureError):
+            measure.count_end_codes(garbled)
+
+
+def test_worst_error_keeps_its_sign_in_any_order():
+    assert measure.worst_error([3.0, -5.0, 1.0]) == -5.0
+    assert measure.worst_error([-5.0, 3.0, 1.0]) == -5.0
+    assert measure.worst_error([-3.0, 5.0]) == 5.0
+    assert measure.worst_error([5.0, -3.0]) == 5.0
+    for garbled in ([], [1.0, math.nan], [1.0, None]):
+        with pytest.raises(measure.MeasureError):
+            measure.worst_error(garbled)
 
 
 # codes
@@ -241,3 +275,44 @@ def test_decay_time_needs_the_fall_inside_the_window():
 def test_decay_time_refuses_garbled_waveforms(values):
     with pytest.raises(measure.MeasureError):
         measure.decay_time([0.0, 1e-9, 2e-9][:len(values)], values, 0.0, 0.0, 2e-9)
+
+
+# edges and peaks
+
+def square(rise, fall, stop=1000e-9):
+    times = [index * 1e-9 for index in range(int(stop / 1e-9) + 1)]
+    return times, [1.8 if rise <= time < fall else 0.0 for time in times]
+
+
+def test_falling_edges_of_a_known_square():
+    times, values = square(100e-9, 400e-9)
+    edges = measure.falling_edges(times, values, 0.9)
+    assert edges == [pytest.approx(399.5e-9)]
+    assert measure.falling_edges(times, [1.8 - value for value in values], 0.9) == [pytest.approx(99.5e-9)]
+
+
+def test_first_fall_in_each_slot():
+    times, first = square(100e-9, 300e-9, 2000e-9)
+    _, second = square(1100e-9, 1650e-9, 2000e-9)
+    values = [max(one, two) for one, two in zip(first, second)]
+    falls = measure.first_falls(times, values, 0.9, [50e-9, 1000e-9], 2000e-9)
+    assert falls == [pytest.approx(299.5e-9), pytest.approx(1649.5e-9)]
+    with pytest.raises(measure.MeasureError, match="no fall"):
+        measure.first_falls(times, first, 0.9, [50e-9, 1000e-9], 2000e-9)
+
+
+@pytest.mark.parametrize("values", [[], [1.8, math.nan, 0.0]])
+def test_falling_edges_refuse_garbled_waveforms(values):
+    with pytest.raises(measure.MeasureError):
+        measure.falling_edges([0.0, 1e-9, 2e-9][:len(values)], values, 0.9)
+
+
+def test_peak_over_a_window():
+    times, gate, _ = triangle()
+    assert measure.peak(times, gate, 0.0, 100e-9) == pytest.approx(0.58)
+    assert measure.peak(times, gate, 50e-9, 100e-9) == pytest.approx(0.535)
+    assert measure.peak(times, gate, 49.5e-9, 51e-9) == pytest.approx(0.49 + 0.09 * (1 - 9.5 / 20))
+    with pytest.raises(measure.MeasureError):
+        measure.peak(times, gate, 50e-9, 200e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.peak(times, gate[:-1], 0.0, 50e-9)
