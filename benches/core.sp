@@ -37,11 +37,11 @@ rclr clr_drive clri 1k
 rbyp byp_drive byp 1k
 rpd pd_drive pdi 1k
 
-* pulses of 0.1, 0.29, 0.68 and 1.0 V with 5 ns edges, 50 ns wide, each clear of the
+* pulses of 0.1, 0.265, 0.61 and 1.0 V with 5 ns edges, 50 ns wide, each clear of the
 * untrimmed thresholds at every corner
 vvmon vmon_drive 0 pwl(0n {vmon} 500n {vmon} 505n {vmon+0.1} 550n {vmon+0.1} 555n {vmon}
-+ 1520n {vmon} 1525n {vmon+0.29} 1570n {vmon+0.29} 1575n {vmon}
-+ 2540n {vmon} 2545n {vmon+0.68} 2590n {vmon+0.68} 2595n {vmon}
++ 1520n {vmon} 1525n {vmon+0.265} 1570n {vmon+0.265} 1575n {vmon}
++ 2540n {vmon} 2545n {vmon+0.61} 2590n {vmon+0.61} 2595n {vmon}
 + 3560n {vmon} 3565n {vmon+1.0} 3610n {vmon+1.0} 3615n {vmon})
 rvmon vmon_drive vmon 50
 

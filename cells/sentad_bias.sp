@@ -95,7 +95,7 @@ xwns2 vb_wake bit2 wake_sink2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 
 xwns3 vb_wake bit3 wake_sink3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * same segment as the core's shift resistor, one instead of two
-xrw vr_wake vb_wake vss sky130_fd_pr__res_high_po_0p35 l=75
+xrw vr_wake vb_wake vss sky130_fd_pr__res_high_po_0p35 l=66
 xwo vb replica vb_wake vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire estimates

@@ -18,9 +18,9 @@ xmr vr vr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1
 xpr vr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=10 m=10
 
 * level shift
-* 150 kohm gives 0.15 V at 1 uA (code 8)
-xrsh1 vr rsh1 vss sky130_fd_pr__res_high_po_0p35 l=75
-xrsh2 rsh1 vb vss sky130_fd_pr__res_high_po_0p35 l=75
+* 132 kohm gives 0.13 V at 1 uA (code 8), which centres the drawn core's thresholds
+xrsh1 vr rsh1 vss sky130_fd_pr__res_high_po_0p35 l=66
+xrsh2 rsh1 vb vss sky130_fd_pr__res_high_po_0p35 l=66
 
 * noise filter
 * The standing n x 50 nA of the mirror output against its return leg flows

@@ -5,9 +5,9 @@
 # stage table: MIM unit counts, filter mirror ratio, R_G segment length (um)
 set stages {
     {ncc 24 ndiv 1  ncf 1 n 1 lrg 68}
-    {ncc 14 ndiv 7  ncf 2 n 1 lrg 103}
-    {ncc 12 ndiv 11 ncf 2 n 2 lrg 84}
-    {ncc 12 ndiv 25 ncf 2 n 2 lrg 37}
+    {ncc 14 ndiv 7  ncf 2 n 1 lrg 88}
+    {ncc 12 ndiv 16 ncf 1 n 2 lrg 58}
+    {ncc 12 ndiv 32 ncf 1 n 2 lrg 17}
 }
 
 # device sizes {w l} in um, and finger counts of the m=10 legs
@@ -25,7 +25,7 @@ set pmos_roles {pr pf po pk pb cl pq1 pq2 py ppd pau}
 set top_roles {pb cl pau}
 set pr_fingers 10
 set pk_fingers 10
-set lrsh 75
+set lrsh 66
 set mim_side 3
 
 
