@@ -171,11 +171,13 @@ xgnp vbn wake_b vbn_wake vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xgno vbn_wake wake_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * start kick
-* Pull the source lines low for about 20 ns after release, because from vdd
+* Pull the source lines low for about 40 ns after release, because from vdd
 * they would slew at their nominal current only (300 ns at ss_cold). The input
 * line is lifted at the same time, because a pin with little capacitance leaves
-* it near vss and 1 uA alone would take about 300 ns to charge it.
-xkr pd_i kick_delay vss sky130_fd_pr__res_high_po_0p35 l=200
+* it near vss and 1 uA alone would take about 300 ns to charge it. A 20 ns kick
+* left the trim source line short at ss, -20 C with low resistors, where the
+* wake timer is shortest.
+xkr pd_i kick_delay vss sky130_fd_pr__res_high_po_0p35 l=400
 xkc kick_delay vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xkd kick_delay kick_end vdd vss bias_inv
 xkg pd_i kick_end kick vdd vss bias_nor2
@@ -223,7 +225,8 @@ xddwp vbpd_boost wake_b vbpd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0
 
 * wake replica diode, shared by the four stages
 xwf vr_wake vbpd_wake vdd bias_punit m=80 mult=80
-xwd vr_wake vr_wake vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+* same geometry and current density as the core's replica, so VB_wake matches VB
+xwd vr_wake vr_wake vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=16 mult=16
 
 * trim dacs
 xdac1 trim1_0_i trim1_1_i trim1_2_i trim1_3_i trim1_0_b trim1_1_b trim1_2_b trim1_3_b vr1 vb1 vr_wake replica vbpd vbn vbpd_wake vbn_wake vdd vss bias_dac

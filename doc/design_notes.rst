@@ -90,6 +90,20 @@ Bias chain mismatch moves every stage
    line and the trim source line were left at their size, because their
    cells are shared with the DAC copies.
 
+Wake-up at ss, -20 C, 1.62 V with low resistors and capacitors
+   At this crossing, visited once outside CI, the wakeup bench found 6 of 8
+   pulses 1 us after release reading a code too low, and the function
+   sequence read 0000 for 0.41 V after its power-down cycle. The wake timer
+   is shortest there, and the trim source line was still 80 mV above its
+   level 200 ns after release, because the wider DAC had added 40% to its
+   gate area. Its sources then gave about a tenth of their current, the
+   replica nodes and the gates were pulled to about 0.25 V against an armed
+   0.62 V, and the wake interval ended with the gates far below VB. The
+   start kick now lasts about 40 ns instead of 20 ns, and the wake replica
+   diode has the core replica's new geometry (it had kept 1 x 2 um and sat
+   26 mV below VR). The wakeup bench then read every pulse right at this
+   crossing and at tt, ss_cold and ff_hot (schematic core).
+
 Settling through R_sh alone is too slow
    Without a wake replica the gate settles through R_sh and the replica's
    1/gm (298 kohm and 450 fF, 134 ns) and needs about 780 ns to come within
