@@ -7,11 +7,14 @@ import re
 
 LIBRARY = os.environ.get("SENTAD_NGSPICE_LIBRARY", "/usr/local/lib/libngspice.so")
 
-# Lines of ngspice output that make a load or a run worthless. A failed meas is not among them.
+# Lines of ngspice output that make a load or a run worthless. A failed meas is not among them. A
+# failed gmin stepping is not either, because ngspice goes on to true gmin and source stepping; only
+# when source stepping fails too does the operating point fall back to a transient one, which can leave
+# the latches metastable.
 ERROR = re.compile(
     r"^\s*(error\b(?!\s*=)|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
     r"unable to open|undefined parameter|circuit not parsed|too (few|many) parameters for subcircuit|"
-    r"singular matrix|could not find a valid modelname|unknown subckt|gmin stepping failed",
+    r"singular matrix|could not find a valid modelname|unknown subckt|source stepping failed|transient op started",
     re.IGNORECASE)
 DEFAULT_SETTINGS = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

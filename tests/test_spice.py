@@ -77,3 +77,12 @@ def test_error_lines():
     assert spice.errors(["Error: unknown subckt: x1 in 0 missing_cell", "Circuit: rc"]) == ["Error: unknown subckt: x1 in 0 missing_cell"]
     assert spice.errors(["doAnalyses: TRAN:  Timestep too small"])
     assert not spice.errors(["errors = 0.0000000000e+00", "Note: no compatibility mode"])
+
+
+def test_operating_point_fallbacks():
+    recovered = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+                 "Note: Starting true gmin stepping", "Note: True gmin stepping completed"]
+    assert not spice.errors(recovered)
+    lost = ["Warning: True gmin stepping failed", "Note: Starting source stepping", "Warning: source stepping failed",
+            "Note: Transient op started"]
+    assert spice.errors(lost) == ["Warning: source stepping failed", "Note: Transient op started"]
