@@ -175,6 +175,16 @@ Bias lines not settled at ff, -20 C and 1.62 V
    -20 C, 1.62 V and at the two other combinations that had failed. Which
    of the two changes cured it was not separated.
 
+Planted fault that no longer bites
+   The first cut's planted fault exchanged the mirror ratios of stages 2
+   and 3 (one and six units). With one Cf unit and two mirror units on
+   stage 3 and two Cf units and one mirror unit on stage 2, the exchange
+   changes each stage's steal by a factor of two only, and the function
+   sequence at tt read every code right with it. The planted fault now
+   exchanges the MIM divider counts of the same two stages, in the
+   schematic and in the layout table, and gave 6 wrong codes in the same
+   run.
+
 Benches
 -------
 
