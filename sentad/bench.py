@@ -30,6 +30,8 @@ TRIM_OFFSET = 2.75
 TRIMMED = (0.75, 1.25, 5)
 # the untrimmed spread under mismatch is wide, and 5 steps resolve 3.1% of the target
 UNTRIMMED = (0.5, 1.5, 5)
+# thresholds at code 8 feed the sigma rows, so 6 steps resolve 1.6% over the same span
+MID_CODE_BRACKET = (0.5, 1.5, 6)
 
 # a trial starts from its own operating point with CLR asserted, so CLR needs no length of its own,
 # and the pulse waits ARM because the latches stay clear for up to about 140 ns after CLR falls
@@ -188,12 +190,12 @@ class Trials:
             self.session.command(f"alter @{source}[pwl] = [ {values} ]")
             self.sources[source] = points
 
-    def run(self, codes, vmon, stop, reads, probes=(), clear=None, power_down=None, largest=MAX_STEP, timers=False):
+    def run(self, codes, vmon, stop, reads, probes=(), clear=None, power_down=None, largest=MAX_STEP, timers=False, marks=()):
         """One transient from the operating point with CLR asserted; the bits at each read time and the waveforms.
 
         probes name roles of self.probes or nodes. clear and power_down hold (time, share of VDD) breakpoints,
         and a stage's code may be a list of (time, code) breakpoints. timers marks a run that relies on
-        the edges of the wake or clear-hold timer.
+        the edges of the wake or clear-hold timer. marks are times at which a step must end.
         """
         for stage, code in enumerate(codes):
             steps = code if isinstance(code, (list, tuple)) else [(0.0, code), (1.0, code)]
@@ -206,6 +208,7 @@ class Trials:
         self._set("vvmon", tuple(vmon))
         self._set("vclr", tuple((time, self.vdd * level) for time, level in clear))
         self._set("vpd", tuple((time, self.vdd * level) for time, level in power_down))
+        self._set("vstep", tuple((time, 0.0) for time in sorted({0.0, *marks, stop + 1.0})))
         if timers != self.timers:
             self.session.command("option " + TIMER_OPTIONS[0 if timers else 1])
             self.timers = timers
@@ -326,6 +329,12 @@ def marker(releases):
     return "vmark mark 0 pwl(" + "\n+ ".join(lines) + ")\nrmark mark 0 1k\n"
 
 
+def wake_marks(releases, spacing=WAKE_MAX_STEP):
+    """Step ends every WAKE_MAX_STEP from each PD release to the end of the wake window, so the rest of a run can take MAX_STEP."""
+    steps = range(round(WAKE_WINDOW[1] / spacing) + 1)
+    return [release + step * spacing for release in releases for step in steps]
+
+
 def function_errors(trials, codes):
     """Wrong codes over the function sequence at the given trim codes, in the trial circuit."""
     timeline = sequence.build()
@@ -333,8 +342,9 @@ def function_errors(trials, codes):
     steps = [[(0.0, code), (timeline.trim_alternate, code), (timeline.trim_alternate + EDGE, sequence.ALTERNATE_CODE),
               (timeline.trim_back, sequence.ALTERNATE_CODE), (timeline.trim_back + EDGE, code)] for code in codes]
     reads = [read for read, _ in timeline.reads]
+    releases = [time for (time, level), (_, before) in zip(timeline.power_down[1:], timeline.power_down) if before and not level]
     found, _, _ = trials.run(steps, vmon, timeline.stop, reads, clear=timeline.clear, power_down=timeline.power_down,
-                             largest=WAKE_MAX_STEP, timers=True)
+                             timers=True, marks=wake_marks(releases))
     wrong = 0
     for (read, expected), bits in zip(timeline.reads, found):
         text = measure.code_text(bits)

@@ -186,3 +186,4 @@ def test_search_deck_serves_only_a_corner_at_27_c_and_1v8(tmp_path):
     assert not bench.at_search_conditions(bench.Setup.from_environment(environment(tmp_path)))
     assert not bench.at_search_conditions(bench.Setup.from_environment(
         environment(tmp_path, SIGNOFF_VDD="1.8", SIGNOFF_TEMP="85", SIGNOFF_VMON="1.8")))
+
