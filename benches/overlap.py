@@ -19,6 +19,8 @@ FIRST = 1000 * NS
 # times, until each starts within TOLERANCE of its lead.
 PLACEMENTS = 3
 TOLERANCE = 3 * NS
+# the latches stay clear for up to about 150 ns after CLR falls
+CLEAR_MARKS = 60
 
 # (kind, CLR or PD length, lead of the pulse start before the bypass opens)
 EVENTS = (("clear", 80 * NS, 45 * NS), ("clear", 300 * NS, 45 * NS), ("wake", POWER_DOWN, 45 * NS), ("wake", POWER_DOWN, 20 * NS))
@@ -50,11 +52,14 @@ def run(setup, session, figure):
     codes = [bench.MID_CODE] * len(bench.TARGETS)
     half = setup.vdd / 2
 
+    # the normal step, with step ends every WAKE_MAX_STEP over each wake interval and each clear hold
+    clear_ends = [time for (time, level), (_, before) in zip(clear[1:], clear) if before and not level]
+    marks = bench.wake_marks(releases) + [end + step * bench.WAKE_MAX_STEP for end in clear_ends for step in range(CLEAR_MARKS)]
+
     def transient(begins):
         points = [(0.0, 0.0)] + [point for begin in begins for point in pulse_points(begin)] + [(stop, 0.0)]
         vmon = [(time, setup.vmon + level) for time, level in points]
-        _, times, waves = trials.run(codes, vmon, stop + 10 * NS, [], ["xdut.byp"], clear, power_down, bench.WAKE_MAX_STEP,
-                                     timers=True)
+        _, times, waves = trials.run(codes, vmon, stop + 10 * NS, [], ["xdut.byp"], clear, power_down, timers=True, marks=marks)
         return times, waves, measure.first_falls(times, waves["xdut.byp"], half, starts, stop)
 
     # first transient: the corner's own release edges

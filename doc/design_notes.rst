@@ -225,3 +225,21 @@ Operating points by gmin stepping
    rejection bench at tt took 184 CPU-s against 189 CPU-s before (the older
    figure from a loaded machine), so its long trials are dominated by the
    transient itself.
+
+Operating points seeded from a first solve
+   Loading each trial deck again with .nodeset cards taken from a first
+   operating point cut a trial at tt from about 1.2 to 0.8 CPU-s on the
+   extracted core. In one of 30 mismatch samples at tt it also left stages 3
+   and 4 reading set after every pulse, down to 0.01 V, while the same
+   sample loaded once read 0.50 and 0.81 V. The cause was not found, so the
+   cards were taken out and every trial solves its operating point from
+   scratch.
+
+Function sequence at the small step throughout
+   The function sequence ran at a 5 ns maximum step over its whole 14 us,
+   because the wake interval ends on an internal edge. The trial source
+   vstep now carries breakpoints every 5 ns from each PD release to the end
+   of the wake window, and the rest of the run takes the normal 20 ns step.
+   The sequence read every code right at tt, -20 C, 1.62 V after trim, and
+   the trim bench there took 158 CPU-s on its own, against 211 CPU-s in
+   a CI run that shared the machine with other jobs.

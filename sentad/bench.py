@@ -26,12 +26,13 @@ SEARCH_TEMP, SEARCH_VDD = 27.0, 1.8
 TRIM_OFFSET = 2.75
 
 # bisection brackets as shares of the target, with their step counts
-# a trimmed threshold is held to 20%, so its bracket ends just past that and 5 steps resolve 1.6%
-TRIMMED = (0.75, 1.25, 5)
+# a trimmed threshold is held to 20%, so its bracket ends just past that and 4 steps resolve 3.1%
+TRIMMED = (0.75, 1.25, 4)
 # the untrimmed spread under mismatch is wide, and 5 steps resolve 3.1% of the target
 UNTRIMMED = (0.5, 1.5, 5)
-# thresholds at code 8 feed the sigma rows, so 6 steps resolve 1.6% over the same span
-MID_CODE_BRACKET = (0.5, 1.5, 6)
+# thresholds at code 8 feed the sigma rows, and 5 steps resolve 3.1%, which adds about 0.9% in
+# squares to a spread of 5% or more
+MID_CODE_BRACKET = (0.5, 1.5, 5)
 
 # a trial starts from its own operating point with CLR asserted, so CLR needs no length of its own,
 # and the pulse waits ARM because the latches stay clear for up to about 140 ns after CLR falls
