@@ -42,8 +42,9 @@ doc/sentad_core_layout.png: build/layout/sentad_core.gds layout/plot.py
 
 # once outside CI: the crossings of corners that the locked corners do not visit
 crossed: layout
-	$(SIGNOFF) run signoff/crossed/sentad_crossed.toml -j $(JOBS)
-	$(SIGNOFF) run signoff/crossed/sentad_core_crossed.toml -j $(JOBS)
+	@status=0; for config in signoff/crossed/*.toml; do \
+	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
