@@ -4,7 +4,9 @@ Design review
 The plan was reviewed twice before design work, by reading and hand
 calculation. The first review found R1 to R8, the second S1 and S2. Once the
 first cut met its rows on the schematic, the plan for the remaining work was
-reviewed again against the built netlists and found T1 to T6. Each row gives
+reviewed again against the built netlists and found T1 to T6. The corner
+crossings that the locked corners do not visit were then run once, X1 to X6
+below. Each row gives
 the failing case, its severity, the fix taken into the design and the run that
 covers it today. A row whose run does not exist yet says so.
 
@@ -160,3 +162,53 @@ covers it today. A row whose run does not exist yet says so.
      - The overlap bench finds each corner's own release edges in a first
        transient and places the pulses against them in a second.
      - negative_overlap at every corner
+
+Corner crossings
+----------------
+
+The shortest bench of each block ran once outside CI at each crossing, with
+`make crossed` (the drawn core alone on its own bench, the macro on the
+function, trim, wakeup and overlap benches, the core extracted). The first
+run, before the start kick was changed, ran the function, trim and wakeup
+benches only, because the overlap bench and the drawn core's configuration
+did not start in it. The second run, on the present design, ran every bench,
+and every case reads right in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Case
+     - Crossing
+     - First run
+     - Present design
+   * - X1
+     - ss, -20 C, 1.62 V, resistors and capacitors low (shortest wake
+       timer against the slowest bias)
+     - failed: wakeup_armed 6 of 8 pulses read a code too low, and the
+       function sequences at code 8 and after trim each read 0000 for
+       0.41 V after their power-down cycle
+     - mended by a 40 ns start kick and a wake replica diode of the core
+       replica's geometry (design notes); every row met, and kept in CI as
+       the configuration sentad_wake_crossing (wakeup_code, wakeup_armed)
+   * - X2
+     - ff, 85 C, 1.98 V, resistors and capacitors high (longest tau_G
+       against the fastest latch)
+     - function, trim and wakeup rows met
+     - every row met
+   * - X3
+     - ff, -20 C, 1.62 V
+     - function, trim and wakeup rows met
+     - every row met
+   * - X4
+     - ss, 85 C, 1.98 V
+     - function, trim and wakeup rows met
+     - every row met
+   * - X5
+     - tt, VMON resting at 1.62 V with VDD at 1.98 V
+     - function, trim and wakeup rows met
+     - every row met
+   * - X6
+     - tt, VMON resting at 1.98 V with VDD at 1.62 V
+     - function, trim and wakeup rows met
+     - every row met

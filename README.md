@@ -11,9 +11,11 @@ et al., "Transient-to-Digital Converter to Detect Electrical Fast Transient
 (EFT) Disturbance for System Protection Design", sections II and IV). Each of
 four detectors couples VMON onto the gate of a sense NMOS through a MIM
 capacitor and sets a current-limited latch. Ahead of each detector, a small
-MIM capacitor into a biased diode-connected mirror steals a fixed share of
-the coupled charge from the sense gate, and the mirror ratio, with a MIM
-divider on the gate, sets the stage's threshold. The gate rests a trimmed
+MIM capacitor into a biased diode-connected mirror steals a share of the
+coupled charge from the sense gate, and the mirror ratio, with a MIM divider
+on the gate, sets the stage's threshold. The core is drawn in Magic from the
+kit's device generators, and every row below is simulated on its extracted
+netlist. The gate rests a trimmed
 drop dV = I_sh R_sh below the voltage at which its sense NMOS would trip, so a
 threshold follows a resistor and a current rather than a MOS threshold
 voltage.
@@ -33,46 +35,66 @@ voltage.
          +------------------------------------------------------------------------------------+
                                         ^ I_sh(code) in at VR, out at VB
  IBIAS --[PD switch]--> input mirror --> bias lines (vbp) --> four 4-bit trim DACs      sentad_bias
+                                              I_sh = (2 + code) x 100 nA into R_sh = 132 kohm
  PD, CLR, TRIM1..4[3:0] --> wake timer, wake replica, clear and PD gating --> clri, byp, pdi, RDY
 ```
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet), from
-`signoff run signoff/sentad.toml` as CI runs it, with junction areas and
-estimated wire loads. The limits are the specification's.
+The figures below come from the CI run (`.ci/run` on a clean clone, 135
+CPU-minutes, before the configuration sentad_wake_crossing below was added). sentad_core is simulated from its extracted netlist (Magic,
+capacitance only) and sentad_bias, which is not drawn, from its schematic with
+junction areas and estimated wire loads. The limits are the specification's.
+The margin is the limit over the worst figure, given where the limit is not a
+count of zero.
 
-| Row | Limit | Result | Where |
-|---|---|---|---|
-| function_tt | 0 wrong codes | 0 of 17 codes wrong | tt, code 8 |
-| function_trimmed | 0 wrong codes | 0 | every corner at -20 and 85 C, 1.62 and 1.98 V |
-| thr1_trimmed to thr4_trimmed | within 20% | worst -4.5, +4.5, -5.9, +3.0% | same 12 points, trimmed at 27 C and 1.8 V |
-| untrimmed error (printed) | none | -5.4 to +12.9, -6.8 to +10.5, -9.6 to +15.7, -12.0 to +9.6% | same 12 points, code 8 |
-| code_monotonic | 0 codes | 0 | every corner |
-| negative_immunity | 0 codes | 0 (gate share after the return edge 0.50 to 0.67) | every corner |
-| code_monotonic_mismatch | 0 codes | 0 | tt, 10 samples |
-| negative_immunity_mismatch | 0 codes | 0 | tt, 10 samples |
-| ramp_rejection | 0 codes | 0 (gate share 0.42 to 0.68) | every corner |
-| step_rejection | 0 codes | 0 (gate share 0.60 to 0.65) | every corner |
-| wakeup_code | 0 bits | 0 | every corner |
-| wakeup_armed | 0 trials | 0 | every corner |
-| armed_current | at most 20 uA | 13.35 uA | tt |
-| pd_current | at most 200 nA | 12.6 nA | tt, reference left on |
-| model_agreement | within 10% | not built | open |
-| thr1_sigma to thr4_sigma (stretch) | at most 5% | 9.3, 8.6, 23, 26% | tt, 30 samples, code 8 |
+| Row | Limit | Worst figure | Where | Margin |
+|---|---|---|---|---|
+| function_tt | 0 wrong codes | 0 of 17 codes wrong | tt, code 8 | |
+| function_trimmed | 0 wrong codes | 1 (open item) | ss_cold at 1.98 V, -20 C and 85 C; 0 at the other 10 points | missed |
+| thr1_trimmed | within 20% | -7.8% (range -7.8 to +4.7%) | ss_cold, -20 C, 1.98 V | 2.6 |
+| thr2_trimmed | within 20% | +7.8% (range -1.6 to +7.8%) | tt, -20 C, 1.62 V | 2.6 |
+| thr3_trimmed | within 20% | -4.7% and +4.7% | tt, -20 C, 1.62 V | 4.3 |
+| thr4_trimmed | within 20% | -17.2% (range -17.2 to +7.8%) | ss_cold, -20 C, 1.98 V | 1.16 |
+| untrimmed error (printed) | none | +7.8, +4.7, +1.6, -1.6% at tt; +20.3, +17.2, +14.1, +10.9% at ss_cold; -1.6, -7.8, -10.9, -14.1% at ff_hot | code 8, each corner's own supply and temperature | |
+| code_monotonic | 0 codes | 0 | every corner | |
+| negative_immunity | 0 codes | 0 (gate share after the return edge 0.59 to 0.74) | every corner | |
+| code_monotonic_mismatch | 0 codes | 0 | tt, 10 samples | |
+| negative_immunity_mismatch | 0 codes | 0 | tt, 10 samples | |
+| ramp_rejection | 0 codes | 0 (gate share 0.55 to 0.87) | every corner | |
+| step_rejection | 0 codes | 0 (gate share 0.68 to 0.76) | every corner | |
+| wakeup_code | 0 bits | 0 | every corner | |
+| wakeup_armed | 0 trials | 0 | every corner | |
+| armed_current | at most 20 uA | 13.22 uA | tt | 1.51 |
+| pd_current | at most 200 nA | 13.1 nA | tt, reference left on | 15 |
+| model_agreement | within 10% | not built | open | |
+| thr1_sigma to thr4_sigma (stretch) | at most 5% | 7.2, 10.4, 7.9, 9.2% | tt, 30 samples, code 8 | missed |
 
-The project adds rows of its own. The thresholds at code 8 at tt must each
-lie within 20% of their targets, and they read 0.2067, 0.3257, 0.5155 and
-0.7929 V (+3.3, +1.8, +3.1 and -0.9%). A -0.5 V pulse that starts shortly
-before CLR falls or the wake interval ends sets no bit (negative_overlap,
-every corner). The
-rejection bench prints tau_G of stage 1 as 246 ns at tt, 305 ns at ss_cold
-and 194 ns at ff_hot. The planted fault that exchanges the mirror ratios of
-stages 2 and 3 gives 7 wrong codes in function_tt.
+The project adds rows of its own.
 
-The rows of the specification that call for extracted transistors are met
-on the schematic only, because no layout is drawn yet. The control logic,
-the model and the layout are open items.
+| Row | Limit | Worst figure | Where | Margin |
+|---|---|---|---|---|
+| thr1_mid_code to thr4_mid_code | within 20% | +7.8, +4.7, +1.6, -1.6% | tt, code 8 | 2.6 |
+| trimmed_mismatch | within 20% | -10.9% | tt, 10 samples, each trimmed | 1.8 |
+| negative_overlap | 0 bits | 0 | every corner, pulses 45 and 20 ns before each corner's own bypass edge | |
+| core_codes (drawn core alone) | 0 codes | 0 | every corner | |
+
+The drawn core passes DRC (KLayout deck and Magic's full rules) and LVS with
+136 devices, covers 47,689 um2 and carries 2,024 fF of extracted wiring. The
+rejection bench prints tau_G of stage 1 as 276 ns at tt, 335 ns at ss_cold
+and 223 ns at ff_hot. The trim codes of the 10 mismatch samples all lie
+between 1 and 14. Each planted fault is caught: the exchanged divider counts
+of stages 2 and 3 fail function_tt, and one Cf unit of stage 2 strapped to
+stage 3 fails LVS of the drawn core.
+
+The crossings of corners that the locked corners do not visit were run once
+outside CI (`make crossed`), and their results are in the design review. The
+one that failed and was mended, wake-up at ss, -20 C and 1.62 V with low
+resistors and capacitors, is kept in CI as the configuration
+sentad_wake_crossing, which met wakeup_code and wakeup_armed in 2 CPU-minutes
+when run on its own.
+
+![Drawn sentad_core](doc/sentad_core_layout.png)
 
 ## Pins
 
@@ -96,9 +118,14 @@ change is made only while CLR is asserted, and CLR is held for at least
 ## Running
 
 `make` runs the function bench at the typical corner and prints its code
-table. `make test` runs the Python tests and then `signoff run` on every
-configuration in signoff/. CI runs `.ci/run`, which installs what it needs,
-calls `make test` and prints the open items.
+table. `make layout` draws the core into build/layout with Magic, and
+`make plots` renders doc/sentad_core_layout.png from it. `make test` runs the
+Python tests and then `signoff run` on every configuration in signoff/ (the
+macro, and the drawn core with DRC, LVS and extraction). CI runs `.ci/run`,
+which installs what it needs, calls `make test`, prints its wall time and the
+CPU time of its children, and prints the open items. `make crossed` runs the
+configurations in signoff/crossed at the corner crossings that the locked
+corners do not visit. It is not part of CI.
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, together with ngspice and the SKY130 PDK under `PDK_ROOT`. Only
@@ -108,17 +135,27 @@ signoff/pending, each with its reason and best figure.
 
 ## Simulation time
 
-A trial is one pulse from its own operating point with CLR asserted. The
-trim bench at tt (85 C, 1.98 V) ran 120 trials and the function sequence in
-512 CPU-s during the last CI run, about 3.5 CPU-s a trial, more than twice
-the plan's 1.5 s. The trim, monotonic and thresholds benches take most of
-the time, and `make test` took 2139 s (36 minutes) on 8 cores in that run,
-above the 30 minutes aimed for. Trials were shortened by starting them from
-their own operating point with a 20 ns CLR instead of 300 ns, and operating
-points converge by Newton's method with a higher iteration limit instead of
-gmin stepping. The next step is to run the four stages' bisections in one
-transient, one pulse per stage after each 300 ns clear, which saves three
-operating points in four. The CI time is listed as an open item.
+A trial is one pulse from its own operating point with CLR asserted, about
+430 ns of transient. In the CI run, `make test` took 135 CPU-minutes and
+20 minutes on 8 cores. The command benches report their own CPU time:
+
+| Bench | Runs | CPU-minutes | Trials a run |
+|---|---|---|---|
+| trim | 12 | 36.3 | 20 for the search, 16 at the corner, the function sequence |
+| monotonic | 13 | 38.5 | 20 for the search, 16 transitions, 20 grid pulses, 4 negative pulses |
+| thresholds | 31 | 28.0 | 20 |
+| overlap | 3 | 9.0 | two long transients |
+| rejection | 3 | 6.2 | 20 for the search, 20 untrimmed, 3 long trials |
+| function, wakeup, supply decks, faults, layout and the drawn core's checks | | about 17 | |
+
+The trim search uses the trim's linearity: four pulses at the target find the
+boundary code and one more pulse decides the nearer of two codes, 5 trials a
+stage instead of 14. Brackets and step counts follow each row's resolution,
+pulse trials run with device bypass and a looser truncation error (thresholds
+moved by at most 0.3%), and runs that depend on the wake or clear-hold timers
+keep the default options with step marks over those windows. A trial costs
+about 2 CPU-s at tt on one core and about 40% more when eight runs share the
+machine.
 
 ## Files
 
@@ -127,9 +164,11 @@ operating points in four. The CI time is listed as an open item.
 | cells/sentad_core.sp | the four detector stages |
 | cells/sentad_bias.sp | IBIAS input, bias lines, trim DACs, wake timer, clear and PD gating, RDY |
 | cells/sentad.sp | top level, instances only |
-| benches/ | ngspice decks and the command benches |
+| benches/ | ngspice decks and the command benches, benches/core.sp for the drawn core alone |
 | sentad/ | the benches' Python: ngspice session, bisection, trim search, code reading, shares |
-| signoff/ | sign-off configuration, the specification's locked limits and the open items |
+| layout/sentad_core.tcl | the core drawn from the kit's device generators, and layout/plot.py for its picture |
+| signoff/ | sign-off configurations of the macro and the drawn core, the specification's locked limits and the open items |
+| signoff/crossed/ | configurations at the corner crossings, run once outside CI |
 | tests/ | pytest tests, their inputs in tests/cases, and planted faults in tests/faults |
 | doc/design_review.rst | the review findings and the runs that cover them |
 | doc/design_notes.rst | design failures met in simulation, with cause and fix |
