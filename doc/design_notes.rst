@@ -60,13 +60,23 @@ Longer sense pair raises V_dyn
    keeper within the pulse. VR rose by 38 mV, which the wider trim range
    below needs at code 15.
 
+Drawn core's thresholds above the schematic's
+   On the first extracted core every threshold at code 8 came out about 13%
+   above the schematic's, and thr1 at tt read +19.4 to +20.3% against the
+   20% of its own row. Each latch node A carries about 10 fF of wiring
+   against a 2 fF estimate, and each fF adds about 0.8% to V_dyn, and the
+   gate wiring lowers the coupling ratio by about 5%. R_sh went from 150 to
+   132 kohm (two 66 um segments) in the schematic and the layout, which
+   brought the extracted thresholds at code 8 to +7.8, +4.7, +1.6 and -1.6%
+   (CI run).
+
 Bias and wake-up
 ----------------
 
 Trim range short of the untrimmed spread
    With I_sh = (9 + code) x 50 nA the trim corrected untrimmed errors from
    -27% to +77% only. The DAC now gives I_sh = (2 + code) x 100 nA into a
-   150 kohm R_sh, so dV stays 0.15 V at code 8 and code 15 lifts the
+   150 kohm R_sh, so dV stayed 0.15 V at code 8, and code 15 lifts the
    threshold by 1.55 to 1.71 times (code 8 and code 15 bisected at tt,
    ss_cold and ff_hot), which corrects -35% to -41% at the worst corner.
    Code 0 corrects more than +130%. A step is about 9% of the nominal

@@ -13,12 +13,11 @@ four detectors couples VMON onto the gate of a sense NMOS through a MIM
 capacitor and sets a current-limited latch. Ahead of each detector, a small
 MIM capacitor into a biased diode-connected mirror steals a share of the
 coupled charge from the sense gate, and the mirror ratio, with a MIM divider
-on the gate, sets the stage's threshold. The core is drawn in Magic from the
-kit's device generators, and every row below is simulated on its extracted
-netlist. The gate rests a trimmed
-drop dV = I_sh R_sh below the voltage at which its sense NMOS would trip, so a
+on the gate, sets the stage's threshold. The gate rests a trimmed drop
+dV = I_sh R_sh below the voltage at which its sense NMOS would trip, so a
 threshold follows a resistor and a current rather than a MOS threshold
-voltage.
+voltage. The core is drawn in Magic from the kit's device generators, and
+every row below is simulated on its extracted netlist.
 
 ## Block diagram
 
@@ -42,8 +41,8 @@ voltage.
 ## Results
 
 The figures below come from the CI run (`.ci/run` on a clean clone, 135
-CPU-minutes, before the configuration sentad_wake_crossing below was added). sentad_core is simulated from its extracted netlist (Magic,
-capacitance only) and sentad_bias, which is not drawn, from its schematic with
+CPU-minutes, before the configuration sentad_wake_crossing below was added).
+sentad_core is simulated from its extracted netlist (Magic, capacitance only) and sentad_bias, which is not drawn, from its schematic with
 junction areas and estimated wire loads. The limits are the specification's.
 The margin is the limit over the worst figure, given where the limit is not a
 count of zero.
