@@ -40,8 +40,8 @@ every row below is simulated on its extracted netlist.
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` on a clean clone, 135
-CPU-minutes, before the configuration sentad_wake_crossing below was added).
+The figures below come from the CI run (`.ci/run` on a clean clone, 141
+CPU-minutes and 24 minutes on 8 cores).
 sentad_core is simulated from its extracted netlist (Magic, capacitance only) and sentad_bias, which is not drawn, from its schematic with
 junction areas and estimated wire loads. The limits are the specification's.
 The margin is the limit over the worst figure, given where the limit is not a
@@ -90,8 +90,7 @@ The crossings of corners that the locked corners do not visit were run once
 outside CI (`make crossed`), and their results are in the design review. The
 one that failed and was mended, wake-up at ss, -20 C and 1.62 V with low
 resistors and capacitors, is kept in CI as the configuration
-sentad_wake_crossing, which met wakeup_code and wakeup_armed in 2 CPU-minutes
-when run on its own.
+sentad_wake_crossing, where wakeup_code and wakeup_armed are met.
 
 ![Drawn sentad_core](doc/sentad_core_layout.png)
 
@@ -135,17 +134,17 @@ signoff/pending, each with its reason and best figure.
 ## Simulation time
 
 A trial is one pulse from its own operating point with CLR asserted, about
-430 ns of transient. In the CI run, `make test` took 135 CPU-minutes and
-20 minutes on 8 cores. The command benches report their own CPU time:
+430 ns of transient. In the CI run, `make test` took 141 CPU-minutes and
+24 minutes on 8 cores. The command benches report their own CPU time:
 
 | Bench | Runs | CPU-minutes | Trials a run |
 |---|---|---|---|
-| trim | 12 | 36.3 | 20 for the search, 16 at the corner, the function sequence |
-| monotonic | 13 | 38.5 | 20 for the search, 16 transitions, 20 grid pulses, 4 negative pulses |
-| thresholds | 31 | 28.0 | 20 |
-| overlap | 3 | 9.0 | two long transients |
-| rejection | 3 | 6.2 | 20 for the search, 20 untrimmed, 3 long trials |
-| function, wakeup, supply decks, faults, layout and the drawn core's checks | | about 17 | |
+| trim | 12 | 36.8 | 20 for the search, 16 at the corner, the function sequence |
+| monotonic | 13 | 42.4 | 20 for the search, 16 transitions, 20 grid pulses, 4 negative pulses |
+| thresholds | 31 | 26.0 | 20 |
+| overlap | 3 | 9.2 | two long transients |
+| rejection | 3 | 6.7 | 20 for the search, 20 untrimmed, 3 long trials |
+| function, wakeup, supply decks, faults, layout, the drawn core's checks and the wake crossing | | about 20 | |
 
 The trim search uses the trim's linearity: four pulses at the target find the
 boundary code and one more pulse decides the nearer of two codes, 5 trials a
