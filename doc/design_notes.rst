@@ -70,6 +70,18 @@ Drawn core's thresholds above the schematic's
    brought the extracted thresholds at code 8 to +7.8, +4.7, +1.6 and -1.6%
    (CI run).
 
+Filter node memory after a large pulse
+   With two Cf units on stages 3 and 4 the falling-amplitude part of the
+   function sequence read 1111 for 0.65 V after 0.95 V and 0111 for 0.41 V
+   after 0.65 V (tt, schematic). The filter node falls by Cf/(Cf + C_F) of
+   the falling edge and recovers at its 50 nA bias, so with twice the Cf it
+   was still low 700 ns later and the next pulse met less steal. Stages 3
+   and 4 went back to one Cf unit with a larger divider, and the sequence
+   read every code right at tt, ss_cold and ff_hot. The same memory still
+   lowers stage 4 by 5.6% after a 0.95 V pulse at ss_cold with 1.98 V
+   (extracted core), which with the coarser trim leaves function_trimmed
+   open there.
+
 Bias and wake-up
 ----------------
 
@@ -197,6 +209,13 @@ Planted fault that no longer bites
 
 Benches
 -------
+
+A recovered operating point taken for a failed run
+   The trim bench exited at ss_cold, 85 C, 1.62 V, because ngspice printed
+   that dynamic gmin stepping failed for one trial, although true gmin
+   stepping then converged. The benches now fail a run only when source
+   stepping fails too or the operating point falls back to a transient one,
+   and the trim bench at that point then read every code right.
 
 Supply currents from the trapezoidal method
    In the bias block's own harness the current of a voltage source read
