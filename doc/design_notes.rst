@@ -269,6 +269,9 @@ Function sequence at the small step throughout
    because the wake interval ends on an internal edge. The trial source
    vstep now carries breakpoints every 5 ns from each PD release to the end
    of the wake window, and the rest of the run takes the normal 20 ns step.
+   Whether marks set by altering the source act as breakpoints is not
+   shown: the overlap bench, moved onto the same source, missed its pulse
+   placement at ss_cold and ff_hot and was left on its own loaded source.
    The sequence read every code right at tt, -20 C, 1.62 V after trim, and
    the trim bench there took 158 CPU-s on its own, against 211 CPU-s in
    a CI run that shared the machine with other jobs.

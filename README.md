@@ -151,7 +151,8 @@ boundary code and one more pulse decides the nearer of two codes, 5 trials a
 stage instead of 14. Brackets and step counts follow each row's resolution,
 pulse trials run with device bypass and a looser truncation error (thresholds
 moved by at most 0.3%), and runs that depend on the wake or clear-hold timers
-keep the default options with step marks over those windows. A trial costs
+keep the default options with step marks over those windows (whether the
+function sequence's marks act as breakpoints is an open item). A trial costs
 about 2 CPU-s at tt on one core and about 40% more when eight runs share the
 machine.
 
