@@ -62,6 +62,14 @@ WAKE_WINDOW = (200 * NS, 1000 * NS)
 OPTIONS = ".option noinit klu itl1=500 bypass=1 trtol=15"
 TIMER_OPTIONS = ("bypass=0 trtol=7", "bypass=1 trtol=15")
 
+# Newton takes 60 to 1,100 iterations from zero to the operating point of the whole macro, most of
+# them on the bias lines, which have one solution each. The first trial of a deck reads them at its
+# operating point, and the deck is loaded again with those values as nodesets, which took most operating
+# points to about 30 iterations. Latch, filter and gate nodes are left unseeded.
+SEEDED = ("ibias", "ref_gate", "xdut.vbp", *(f"xdut.{line}{stage}" for line in ("vb", "vr") for stage in range(1, 5)),
+          *(f"xdut.xbias.{line}" for line in ("vbi", "vbi_wake", "vbm", "vbm_boost", "vbm_wake", "vbn", "vbn_boost",
+                                             "vbn_wake", "vbp_boost", "vbpd", "vbpd_boost", "vbpd_wake", "vr_wake")))
+
 OUTPUTS = ("q0", "q1", "q2", "q3")
 REFERENCE, REPLICA = "xdut.vb1", "xdut.vr1"
 PROBES = ("gate", "reference", "replica")
@@ -170,20 +178,32 @@ class Trial:
 class Trials:
     """Pulses from a cleared state, each from its own operating point.
 
-    The trial deck is loaded once and its sources are altered between trials, because alterparam
-    and reset would parse the whole circuit again for every trial.
+    The trial deck is loaded once, and once more with its nodesets after the first trial, and its
+    sources are altered between trials, because alterparam and reset would parse the whole circuit
+    again for every trial.
     """
 
-    def __init__(self, session, setup, search=False, extra=""):
+    def __init__(self, session, setup, search=False, extra="", seed=True):
         self.session = session
         self.vdd = SEARCH_VDD if search else setup.vdd
         self.vmon = SEARCH_VDD if search else setup.vmon
         self.probes = {"gate": gate_probe(setup.netlist), "reference": REFERENCE, "replica": REPLICA}
-        self.session.load(write_deck(setup, "search" if search else "corner", f".include {TRIAL}\n{extra}", search))
-        self.sources = {}
-        self.timers = False
+        self.deck = (setup, "search" if search else "corner", f".include {TRIAL}\n{extra}", search)
+        self._load()
+        self.seeded = not seed
         self.count = 0
         self.record = []
+
+    def _load(self, nodesets=""):
+        setup, name, body, search = self.deck
+        self.session.load(write_deck(setup, name, body + nodesets, search))
+        self.sources = {}
+        self.timers = False
+
+    def _seed(self):
+        values = {node: self.session.vector(f"v({node})")[0] for node in SEEDED}
+        self._load("".join(f"\n.nodeset v({node})={value:.9g}" for node, value in values.items()))
+        self.seeded = True
 
     def _set(self, source, points):
         if self.sources.get(source) != points:
@@ -214,7 +234,9 @@ class Trials:
             self.session.command("option " + TIMER_OPTIONS[0 if timers else 1])
             self.timers = timers
         nodes = {probe: self.probes.get(probe, probe) for probe in probes}
-        self.session.transient(STEP, stop, [f"v({node})" for node in (*OUTPUTS, *nodes.values())], largest)
+        seeding = not self.seeded and power_down[0][1] == 0
+        saved = (*OUTPUTS, *nodes.values(), *(SEEDED if seeding else ()))
+        self.session.transient(STEP, stop, [f"v({node})" for node in saved], largest)
         self.count += 1
         times = self.session.vector("time")
         outputs = [self.session.vector(f"v({node})") for node in OUTPUTS]
@@ -222,6 +244,8 @@ class Trials:
                                   self.vdd) for read in reads]
         waves = {probe: self.session.vector(f"v({node})") for probe, node in nodes.items()}
         waves.update(zip(OUTPUTS, outputs))
+        if seeding:
+            self._seed()
         return bits, times, waves
 
     def excursion(self, amplitude, final=0.0, second=None):

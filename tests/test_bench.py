@@ -133,6 +133,7 @@ class RecordingSession:
 
     def load(self, path):
         self.deck = path.read_text()
+        self.loads = getattr(self, "loads", 0) + 1
 
     def command(self, text):
         self.commands.append(text)
@@ -143,6 +144,8 @@ class RecordingSession:
     def vector(self, name):
         if name == "time":
             return self.times
+        if name == "v(xdut.vb3)":
+            return [0.545] + [0.2] * (len(self.times) - 1)
         return [1.8 if name in self.high else 0.0] * len(self.times)
 
 
@@ -172,6 +175,39 @@ def test_timer_runs_go_back_to_the_default_options(tmp_path):
     assert "v(xdut.xcore.xs1.g)" in session.saved
     trials.pulse(0.3, [8] * 4)
     assert session.commands[-1] == "option bypass=1 trtol=15"
+
+
+def test_first_trial_seeds_the_bias_lines_from_its_operating_point(tmp_path):
+    session = RecordingSession()
+    trials = trials_on(tmp_path, session)
+    assert session.loads == 1 and ".nodeset" not in session.deck
+    trials.pulse(0.3, [8] * 4)
+    assert "v(xdut.vb3)" in session.saved
+    assert session.loads == 2 and ".nodeset v(xdut.vb3)=0.545\n" in session.deck
+    assert session.deck.count(".nodeset") == len(bench.SEEDED)
+    assert "v(xdut.xcore.xs1.g)" not in session.deck
+
+    # the reloaded deck has its own sources, so the next trial sets them all again
+    session.commands.clear()
+    trials.pulse(0.3, [8] * 4)
+    assert session.loads == 2 and "v(xdut.vb3)" not in session.saved
+    assert sum(command.startswith("alter @v.xtrim") for command in session.commands) == 16
+
+
+def test_no_seed_from_a_power_down_start_or_when_asked_not_to(tmp_path):
+    session = RecordingSession()
+    trials = trials_on(tmp_path, session)
+    trials.run([8] * 4, [(0.0, 1.62)], 400 * NS, [], power_down=((0.0, 1), (1e-6, 0)))
+    assert session.loads == 1
+    trials.pulse(0.3, [8] * 4)
+    assert session.loads == 2
+
+    session = RecordingSession()
+    setup = bench.Setup.from_environment(environment(tmp_path))
+    setup.netlist.write_text(HIERARCHICAL)
+    trials = bench.Trials(session, setup, seed=False)
+    trials.pulse(0.3, [8] * 4)
+    assert session.loads == 1 and ".nodeset" not in session.deck
 
 
 def test_trial_refuses_a_start_without_clear(tmp_path):
