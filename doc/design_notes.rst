@@ -264,6 +264,20 @@ Operating points seeded from a first solve
    cards were taken out and every trial solves its operating point from
    scratch.
 
+Bias lines seeded from the first trial
+   The seeding was brought back for the bias lines alone (IBIAS, the bench
+   reference, vbp, vb1 to vb4, vr1 to vr4 and the bias block's own lines),
+   which have one solution each, and never for latch, filter or gate nodes.
+   Newton had taken 60 to 1,100 iterations to each operating point and took
+   about 30 for most seeded ones. The 31 runs of the thresholds bench at tt
+   gave the same thresholds as unseeded ones in every sample, as did the
+   monotonic bench at ss_cold, the trim bench at ss_cold, -20 C, 1.98 V and
+   the rejection bench at ff_hot. Their CPU time fell by 25, 32, 23 and 53%.
+   Some samples still need 150 to 360 iterations seeded (sample 18 goes to
+   gmin stepping in every trial), so the saving varies from run to run. The
+   overlap bench stays unseeded, because it places pulses against edges
+   found in an earlier transient of the same deck.
+
 Function sequence at the small step throughout
    The function sequence ran at a 5 ns maximum step over its whole 14 us,
    because the wake interval ends on an internal edge. The trial source
