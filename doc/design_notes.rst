@@ -78,9 +78,22 @@ Filter node memory after a large pulse
    was still low 700 ns later and the next pulse met less steal. Stages 3
    and 4 went back to one Cf unit with a larger divider, and the sequence
    read every code right at tt, ss_cold and ff_hot. The same memory still
-   lowers stage 4 by 5.6% after a 0.95 V pulse at ss_cold with 1.98 V
-   (extracted core), which with the coarser trim leaves function_trimmed
-   open there.
+   lowered stage 4 by 5.6% and stage 3 by 9.2% after a 0.95 V pulse at
+   ss_cold with 1.98 V (extracted core), which with the coarser trim left
+   function_trimmed missed there: 0.65 V set Q[3] after 0.95 V.
+
+   Twice the filter bias cut the lowering from 10% to 7% on the schematic,
+   not enough alone. Restoring f while the bypass holds g fixed it. A switch
+   that fed more current into f alone drew n times that from g through the
+   bypass switch and pulled vb4 to 17 mV, and switching balanced extra legs
+   on and off stepped vbp by 13 mV. The extra legs (one 2 x 2 um PMOS into f
+   and n into g, about 110 nA each at tt) now run all the time and are
+   steered to vss while armed. After a 0.95 V pulse the thresholds of stages
+   3 and 4 moved by +1.3% and +0.8%, and function_trimmed read every code
+   right at all twelve points (trim bench, extracted core). f then settles
+   towards its armed value for a while after CLR, so a pulse 2 us after CLR
+   finds thresholds about 2.5% lower than one 200 ns after it, against 1%
+   before. The armed current rose by 1.1 uA.
 
 Bias and wake-up
 ----------------
