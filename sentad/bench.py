@@ -53,22 +53,30 @@ WAKE_MAX_STEP = 5 * NS
 MARK = 1 * NS
 WAKE_WINDOW = (200 * NS, 1000 * NS)
 
-# Newton needs about 150 iterations for the operating point of the whole macro; with the default
-# limit of 100 it fell back to gmin stepping, which took four times as long for the same solution.
+# Newton needs 60 to 1,100 iterations for the operating point of the whole macro. Below that limit it
+# falls back to gmin stepping, which is slower, and at tt sample 4 ended on a state that was no
+# solution (the bench reference's gate at VDD) with no error printed. 3,000 iterations found the
+# solution there.
 # Device bypass and a looser truncation error (trtol 15 for 7) take a pulse trial from about 2.2 to
 # 1.3 CPU-s and moved no threshold by more than 0.3%, but they move the schmitt edges of the wake and
 # clear-hold timers (the end of the wake interval by about 95 ns at tt), so a run that relies on
 # those edges goes back to the defaults.
-OPTIONS = ".option noinit klu itl1=500 bypass=1 trtol=15"
+OPTIONS = ".option noinit klu itl1=3000 bypass=1 trtol=15"
 TIMER_OPTIONS = ("bypass=0 trtol=7", "bypass=1 trtol=15")
 
 # Newton takes 60 to 1,100 iterations from zero to the operating point of the whole macro, most of
 # them on the bias lines, which have one solution each. The first trial of a deck reads them at its
-# operating point, and the deck is loaded again with those values as nodesets, which took most operating
-# points to about 30 iterations. Latch, filter and gate nodes are left unseeded.
+# operating point, and the deck is loaded again with those values as nodesets. Latch, filter and gate
+# nodes are left unseeded, and so are the wake lines, which float while the macro is armed.
 SEEDED = ("ibias", "ref_gate", "xdut.vbp", *(f"xdut.{line}{stage}" for line in ("vb", "vr") for stage in range(1, 5)),
-          *(f"xdut.xbias.{line}" for line in ("vbi", "vbi_wake", "vbm", "vbm_boost", "vbm_wake", "vbn", "vbn_boost",
-                                             "vbn_wake", "vbp_boost", "vbpd", "vbpd_boost", "vbpd_wake", "vr_wake")))
+          *(f"xdut.xbias.{line}" for line in ("vbi", "vbm", "vbn", "vbpd")))
+
+# ngspice can end an operating point on a state that is no solution and print no error (at tt sample 4
+# the bench reference's 1 uA source on a gate at VDD, and 0000 read for a 0.8 V pulse). No source moves
+# in the first CHECK_TIME of a trial, so a bias line that moves more than CHECK_DRIFT there shows such
+# a state. A seeded deck is then loaded again without nodesets and the trial rerun; an unseeded one fails.
+CHECK_TIME = 10 * NS
+CHECK_DRIFT = 0.01
 
 OUTPUTS = ("q0", "q1", "q2", "q3")
 REFERENCE, REPLICA = "xdut.vb1", "xdut.vr1"
@@ -191,12 +199,14 @@ class Trials:
         self.deck = (setup, "search" if search else "corner", f".include {TRIAL}\n{extra}", search)
         self._load()
         self.seeded = not seed
+        self.nodesets = False
         self.count = 0
         self.record = []
 
     def _load(self, nodesets=""):
         setup, name, body, search = self.deck
         self.session.load(write_deck(setup, name, body + nodesets, search))
+        self.nodesets = bool(nodesets)
         self.sources = {}
         self.timers = False
 
@@ -226,6 +236,8 @@ class Trials:
         power_down = power_down or ((0.0, 0), (1.0, 0))
         if clear[0][1] != 1:
             raise SetupError("a trial must start with CLR asserted")
+        if min((points[1][0] for points in (vmon, clear, power_down) if len(points) > 1), default=CHECK_TIME) < CHECK_TIME:
+            raise SetupError(f"a trial must hold every source for its first {CHECK_TIME / NS:.0f} ns")
         self._set("vvmon", tuple(vmon))
         self._set("vclr", tuple((time, self.vdd * level) for time, level in clear))
         self._set("vpd", tuple((time, self.vdd * level) for time, level in power_down))
@@ -235,10 +247,20 @@ class Trials:
             self.timers = timers
         nodes = {probe: self.probes.get(probe, probe) for probe in probes}
         seeding = not self.seeded and power_down[0][1] == 0
-        saved = (*OUTPUTS, *nodes.values(), *(SEEDED if seeding else ()))
+        saved = dict.fromkeys((*OUTPUTS, *nodes.values(), *SEEDED))
         self.session.transient(STEP, stop, [f"v({node})" for node in saved], largest)
         self.count += 1
         times = self.session.vector("time")
+        drift, node = max((abs(measure.value_at(times, values, CHECK_TIME) - values[0]), node)
+                          for node, values in ((node, self.session.vector(f"v({node})")) for node in SEEDED))
+        if drift > CHECK_DRIFT:
+            found = f"{node} moved by {drift * 1e3:.0f} mV in the first {CHECK_TIME / NS:.0f} ns"
+            if not self.nodesets:
+                raise SpiceError(f"the operating point is no solution: {found}")
+            log(f"the seeded operating point is no solution ({found}), so the deck is loaded again without nodesets")
+            self._load()
+            self.count -= 1
+            return self.run(codes, vmon, stop, reads, probes, clear, power_down, largest, timers, marks)
         outputs = [self.session.vector(f"v({node})") for node in OUTPUTS]
         bits = [measure.read_bits([measure.value_at(times, values, read, f"v({node})") for node, values in zip(OUTPUTS, outputs)],
                                   self.vdd) for read in reads]

@@ -2,6 +2,7 @@ import math
 
 import pytest
 
+from sentad.spice import SpiceError
 from sentad import bench, measure
 
 NS = 1e-9
@@ -128,8 +129,9 @@ def test_gate_probe_needs_the_netlist(tmp_path):
 # trial plumbing, on a stand-in for the ngspice session
 
 class RecordingSession:
-    def __init__(self, high=()):
+    def __init__(self, high=(), moving=()):
         self.commands, self.high, self.times = [], set(high), [index * NS for index in range(500)]
+        self.moving = list(moving)
 
     def load(self, path):
         self.deck = path.read_text()
@@ -145,7 +147,10 @@ class RecordingSession:
         if name == "time":
             return self.times
         if name == "v(xdut.vb3)":
-            return [0.545] + [0.2] * (len(self.times) - 1)
+            return [0.545] * len(self.times)
+        if name in self.moving:
+            self.moving.remove(name)
+            return [0.57] + [1.8] * (len(self.times) - 1)
         return [1.8 if name in self.high else 0.0] * len(self.times)
 
 
@@ -190,8 +195,41 @@ def test_first_trial_seeds_the_bias_lines_from_its_operating_point(tmp_path):
     # the reloaded deck has its own sources, so the next trial sets them all again
     session.commands.clear()
     trials.pulse(0.3, [8] * 4)
-    assert session.loads == 2 and "v(xdut.vb3)" not in session.saved
+    assert session.loads == 2 and "v(xdut.vb3)" in session.saved
     assert sum(command.startswith("alter @v.xtrim") for command in session.commands) == 16
+
+
+def test_a_seeded_operating_point_that_moves_is_run_again_without_nodesets(tmp_path):
+    session = RecordingSession(high=["v(q3)"])
+    trials = trials_on(tmp_path, session)
+    trials.pulse(0.3, [8] * 4)
+    assert session.loads == 2 and ".nodeset" in session.deck
+
+    session.moving = ["v(ref_gate)"]
+    assert trials.pulse(0.8, [8] * 4) == (0, 0, 0, 1)
+    assert session.loads == 3 and ".nodeset" not in session.deck
+    assert trials.count == 2 and len(trials.record) == 2
+
+    # unseeded from then on, so a moving operating point is an error
+    session.moving = ["v(xdut.xbias.vbn)"]
+    with pytest.raises(SpiceError, match="xdut.xbias.vbn moved by 1230 mV in the first 10 ns"):
+        trials.pulse(0.8, [8] * 4)
+    assert session.loads == 3
+
+
+def test_an_unseeded_operating_point_that_moves_is_an_error(tmp_path):
+    session = RecordingSession(moving=["v(ibias)"])
+    trials = trials_on(tmp_path, session)
+    with pytest.raises(SpiceError, match="no solution: ibias moved"):
+        trials.pulse(0.3, [8] * 4)
+
+
+def test_a_trial_holds_its_sources_while_the_operating_point_is_checked(tmp_path):
+    trials = trials_on(tmp_path, RecordingSession())
+    with pytest.raises(bench.SetupError, match="first 10 ns"):
+        trials.run([8] * 4, [(0.0, 1.62), (5 * NS, 1.7)], 400 * NS, [])
+    with pytest.raises(bench.SetupError, match="first 10 ns"):
+        trials.run([8] * 4, [(0.0, 1.62)], 400 * NS, [], clear=((0.0, 1), (2 * NS, 0)))
 
 
 def test_no_seed_from_a_power_down_start_or_when_asked_not_to(tmp_path):
