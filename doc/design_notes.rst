@@ -278,18 +278,33 @@ Operating points seeded from a first solve
    scratch.
 
 Bias lines seeded from the first trial
-   The seeding was brought back for the bias lines alone (IBIAS, the bench
-   reference, vbp, vb1 to vb4, vr1 to vr4 and the bias block's own lines),
-   which have one solution each, and never for latch, filter or gate nodes.
-   Newton had taken 60 to 1,100 iterations to each operating point and took
-   about 30 for most seeded ones. The 31 runs of the thresholds bench at tt
-   gave the same thresholds as unseeded ones in every sample, as did the
-   monotonic bench at ss_cold, the trim bench at ss_cold, -20 C, 1.98 V and
-   the rejection bench at ff_hot. Their CPU time fell by 25, 32, 23 and 53%.
-   Some samples still need 150 to 360 iterations seeded (sample 18 goes to
-   gmin stepping in every trial), so the saving varies from run to run. The
-   overlap bench stays unseeded, because it places pulses against edges
-   found in an earlier transient of the same deck.
+   The seeding was brought back for the main bias lines alone (IBIAS, the
+   bench reference, vbp, vb1 to vb4, vr1 to vr4, vbi, vbm, vbn and vbpd),
+   which have one solution each, and never for latch, filter, gate or wake
+   nodes. Newton had taken 60 to 1,100 iterations to each operating point
+   and took about 30 for most seeded ones. With a first seeded set that
+   also held the wake and boost lines, the 31 runs of the thresholds bench
+   at tt gave the same thresholds as unseeded ones in every sample, as
+   did the monotonic bench at ss_cold, the trim bench at ss_cold, -20 C,
+   1.98 V and the rejection bench at ff_hot. Their CPU time fell by 25, 32,
+   23 and 53%. The overlap bench stays unseeded, because it places pulses
+   against edges found in an earlier transient of the same deck.
+
+Operating points that are no solution
+   With the filter restore in, trimmed_mismatch failed in CI at tt sample 4
+   (-23.4%): the trim search read 0000 for 0.8 V with stage 4 at code 4 and
+   picked code 3. That sample's operating point was no solution even
+   unseeded. With a limit of 500 Newton iterations ngspice went on to gmin
+   stepping, reported it completed and printed no error, yet left the bench
+   reference's gate at VDD and IBIAS at 1.27 V, and every trial spent its
+   first 100 ns settling the bias again. Seeding from that state made it
+   worse. The limit is now 3,000 iterations, which solved the sample
+   directly (trim codes 8, 9, 6 and 7, seeded and unseeded alike), and every
+   trial checks that no seeded line moves by more than 10 mV in its first
+   10 ns, while no source moves. A seeded deck that fails the check is
+   loaded again without nodesets and the trial is rerun, and an unseeded one
+   stops the bench with an error. The plain decks (function, wakeup, supply
+   and the core's own bench) keep 500 iterations and have no such check.
 
 Function sequence at the small step throughout
    The function sequence ran at a 5 ns maximum step over its whole 14 us,
