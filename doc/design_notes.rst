@@ -79,8 +79,9 @@ Filter node memory after a large pulse
    and 4 went back to one Cf unit with a larger divider, and the sequence
    read every code right at tt, ss_cold and ff_hot. The same memory still
    lowered stage 4 by 5.6% and stage 3 by 9.2% after a 0.95 V pulse at
-   ss_cold with 1.98 V (extracted core), which with the coarser trim left
-   function_trimmed missed there: 0.65 V set Q[3] after 0.95 V.
+   ss_cold with 1.98 V (extracted core, two-pulse trials below), which with
+   the coarser trim left function_trimmed missed there: 0.65 V set Q[3]
+   after 0.95 V.
 
    Twice the filter bias cut the lowering from 10% to 7% on the schematic,
    not enough alone. Restoring f while the bypass holds g fixed it. A switch
@@ -88,12 +89,14 @@ Filter node memory after a large pulse
    bypass switch and pulled vb4 to 17 mV, and switching balanced extra legs
    on and off stepped vbp by 13 mV. The extra legs (one 2 x 2 um PMOS into f
    and n into g, about 110 nA each at tt) now run all the time and are
-   steered to vss while armed. After a 0.95 V pulse the thresholds of stages
-   3 and 4 moved by +1.3% and +0.8%, and function_trimmed read every code
-   right at all twelve points (trim bench, extracted core). f then settles
-   towards its armed value for a while after CLR, so a pulse 2 us after CLR
-   finds thresholds about 2.5% lower than one 200 ns after it, against 1%
-   before. The armed current rose by 1.1 uA.
+   steered to vss while armed. In two-pulse trials at ss_cold, -20 C and
+   1.98 V on the extracted core (a script run while designing, not kept as
+   a bench), a 0.95 V pulse then moved the thresholds of stages 3 and 4 by
+   +1.3% and +0.8%, and the trim bench read every code of function_trimmed
+   right at all twelve points. f settles towards its armed value for a while
+   after CLR, so in the same trials a pulse 2 us after CLR found thresholds
+   about 2.5% lower than one 200 ns after it, against 1% before. The armed
+   current rose by 1.1 uA (supply bench at tt).
 
 Bias and wake-up
 ----------------
