@@ -34,19 +34,6 @@ xmo g f vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 
 * return leg
 xpo g vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult={n} m={n}
 
-* filter restore
-* While the bypass holds g at vb (CLR and the wake interval), about twice the filter
-* bias (110 nA at tt) is steered into f and n times that into g, so f recovers from a
-* large pulse's falling edge within the clear and the two legs stay balanced. Armed,
-* both currents go to vss: vbp keeps a constant load, because switching them off
-* stepped vbp by 13 mV.
-xpfb fbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpfs f bypb fbs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpfd vss byp fbs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpgb gbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult={n} m={n}
-xpgs g bypb gbs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpgd vss byp gbs vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
 * latch
 * the keeper alone pulls a up. Without a series switch it stays saturated in both
 * states, and the shared vbp line sees no step when a stage sets.

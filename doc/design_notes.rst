@@ -78,25 +78,27 @@ Filter node memory after a large pulse
    was still low 700 ns later and the next pulse met less steal. Stages 3
    and 4 went back to one Cf unit with a larger divider, and the sequence
    read every code right at tt, ss_cold and ff_hot. The same memory still
-   lowered stage 4 by 5.6% and stage 3 by 9.2% after a 0.95 V pulse at
+   lowers stage 4 by 5.6% and stage 3 by 9.2% after a 0.95 V pulse at
    ss_cold with 1.98 V (extracted core, two-pulse trials below), which with
-   the coarser trim left function_trimmed missed there: 0.65 V set Q[3]
+   the coarser trim leaves function_trimmed missed there: 0.65 V sets Q[3]
    after 0.95 V.
 
    Twice the filter bias cut the lowering from 10% to 7% on the schematic,
-   not enough alone. Restoring f while the bypass holds g fixed it. A switch
-   that fed more current into f alone drew n times that from g through the
-   bypass switch and pulled vb4 to 17 mV, and switching balanced extra legs
-   on and off stepped vbp by 13 mV. The extra legs (one 2 x 2 um PMOS into f
-   and n into g, about 110 nA each at tt) now run all the time and are
-   steered to vss while armed. In two-pulse trials at ss_cold, -20 C and
-   1.98 V on the extracted core (a script run while designing, not kept as
-   a bench), a 0.95 V pulse then moved the thresholds of stages 3 and 4 by
-   +1.3% and +0.8%, and the trim bench read every code of function_trimmed
-   right at all twelve points. f settles towards its armed value for a while
-   after CLR, so in the same trials a pulse 2 us after CLR found thresholds
-   about 2.5% lower than one 200 ns after it, against 1% before. The armed
-   current rose by 1.1 uA (supply bench at tt).
+   not enough alone. Restoring f while the bypass holds g met the row. A
+   switch that fed more current into f alone drew n times that from g
+   through the bypass switch and pulled vb4 to 17 mV, and switching balanced
+   extra legs on and off stepped vbp by 13 mV. Extra legs that ran all the
+   time and were steered into f and g while bypassed, and to vss while armed
+   (one 2 x 2 um PMOS into f and n into g, about 110 nA each at tt), moved
+   the thresholds of stages 3 and 4 by only +1.3% and +0.8% after a 0.95 V
+   pulse in two-pulse trials at ss_cold, -20 C, 1.98 V on the extracted core
+   (a script run while designing, not kept as a bench), and the trim bench
+   read every code of function_trimmed right at all twelve points. They
+   were taken out again. With them in, the operating point at ss_cold with
+   27 C and 1.8 V (the trim search's conditions) came out of gmin stepping as
+   a state that was no solution for some codes, the fallback to 3,000 Newton
+   iterations then ran in every trial of those runs, and CI went past its
+   CPU budget. The restore comes back once its operating point converges.
 
 Bias and wake-up
 ----------------
@@ -301,13 +303,16 @@ Operating points that are no solution
    stepping, reported it completed and printed no error, yet left the bench
    reference's gate at VDD and IBIAS at 1.27 V, and every trial spent its
    first 100 ns settling the bias again. Seeding from that state made it
-   worse. The limit is now 3,000 iterations, which solved the sample
-   directly (trim codes 8, 9, 6 and 7, seeded and unseeded alike), and every
-   trial checks that no seeded line moves by more than 10 mV in its first
-   10 ns, while no source moves. A seeded deck that fails the check is
-   loaded again without nodesets and the trial is rerun, and an unseeded one
-   stops the bench with an error. The plain decks (function, wakeup, supply
-   and the core's own bench) keep 500 iterations and have no such check.
+   worse. 3,000 iterations solved the sample directly (trim codes 8, 9, 6
+   and 7, seeded and unseeded alike), but as the default they took runs of
+   samples that need gmin stepping anyway from about 300 to 950 CPU-s. Every
+   trial now checks that no seeded line moves by more than 10 mV in its
+   first 10 ns, while no source moves. A seeded deck that fails the check is
+   loaded again without nodesets, an unseeded one gets 3,000 iterations for
+   the rest of its session, and a trial that still fails stops the bench
+   with an error. Seeding starts only from an operating point that passed.
+   The plain decks (function, wakeup, supply and the core's own bench) keep
+   500 iterations and have no such check.
 
 Function sequence at the small step throughout
    The function sequence ran at a 5 ns maximum step over its whole 14 us,

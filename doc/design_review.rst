@@ -36,14 +36,14 @@ covers it today. A row whose run does not exist yet says so.
        threshold.
      - serious
      - The filter bias restores the filter node, and CLR and the wake
-       interval close the bypass switches, which restore every gate. That
-       alone still left stage 4 5.6% low after a 0.95 V pulse at ss_cold with
-       1.98 V, and function_trimmed missed there. While the bypass is closed,
-       extra legs now feed about twice the filter bias into the filter node
-       and n times that into the gate, and are steered to vss while armed.
+       interval close the bypass switches, which restore every gate. Stage 4
+       is still 5.6% low after a 0.95 V pulse at ss_cold with 1.98 V, and
+       function_trimmed is open there. Extra legs that recharge the filter
+       node while the bypass is closed met that row, but were taken out
+       because the operating point did not converge with them (design notes).
      - falling-amplitude sequence in the function bench (function_tt) and in
        the trim bench at every corner, supply and temperature
-       (function_trimmed)
+       (function_trimmed, open)
    * - R3
      - An IBIAS pin clamped to VSS in power-down sinks the live reference's
        whole 1 uA, and the restart charges the bias lines at only 1 uA.

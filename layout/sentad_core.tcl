@@ -18,10 +18,9 @@ array set size {
     nc {0.84 0.15} pq1 {0.84 0.15} nq1 {0.42 0.15} pq2 {2 0.15}
     nq2 {1 0.15}   sw {0.84 0.15} py {0.42 0.15} ny {0.42 0.15}
     dum {0.42 0.15} npr {0.42 0.5} npb {0.42 0.5} ppd {0.42 0.15}
-    npd {0.42 0.15} pau {0.42 0.15} pfb {2 2}     pgb {2 2}
-    pfs {0.42 0.15} pfd {0.42 0.15} pgs {0.42 0.15} pgd {0.42 0.15}
+    npd {0.42 0.15} pau {0.42 0.15}
 }
-set pmos_roles {pr pf po pk pb cl pq1 pq2 py ppd pau pfb pgb pfs pfd pgs pgd}
+set pmos_roles {pr pf po pk pb cl pq1 pq2 py ppd pau}
 # short devices on the latch node, drawn flush with the top of the pmos row
 set top_roles {pb cl pau}
 set pr_fingers 10
@@ -233,12 +232,6 @@ proc stage_rows {stage} {
     }
     lappend prow {*}[lrange $returns 0 [expr {$half - 1}]] [finger pf f vbp vdd] \
         {*}[lrange $returns $half end]
-    set boosts {}
-    for {set k 0} {$k < $n} {incr k} {
-        lappend boosts [finger pgb gbs vbp vdd]
-    }
-    lappend prow [finger pfs f bypb fbs] [finger pfd vss byp fbs] [finger pfb fbs vbp vdd] \
-        {*}$boosts [finger pgd vss byp gbs] [finger pgs g bypb gbs]
     lappend prow [stack pr vr vbp vdd $pr_fingers]
 
     # the resistor row is tallest, so it sits furthest from the array

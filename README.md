@@ -16,17 +16,15 @@ coupled charge from the sense gate, and the mirror ratio, with a MIM divider
 on the gate, sets the stage's threshold. The gate rests a trimmed drop
 dV = I_sh R_sh below the voltage at which its sense NMOS would trip, so a
 threshold follows a resistor and a current rather than a MOS threshold
-voltage. While CLR or the wake interval holds each gate at its reference,
-extra legs recharge the filter node, so a large pulse does not lower the
-next threshold. The core is drawn in Magic from the kit's device
-generators, and every row below is simulated on its extracted netlist.
+voltage. The core is drawn in Magic from the kit's device generators, and
+every row below is simulated on its extracted netlist.
 
 ## Block diagram
 
 ```
                  +-------------------------- sentad_core (x4 stages) ---------------------------+
  VMON ---+-- Cf --> F : Md (diode, 50 nA) ==1:N==> Mo --+                                      |
-         |            ^ restore legs while bypassed     |  steals N x the filter current        |
+         |                                              |  steals N x the filter current        |
          +-- Cc ----------------------------------------+--> G --[Mn]--> latch A/B --> buffer --+--> Q[i-1]
          |                                  Cdiv to VSS |    |                ^ keeper 500 nA   |
          |                                     R_G      |    | bypass (byp)   | clear (clri)    |
