@@ -1,6 +1,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
-JOBS ?= $(shell nproc)
+# half the cores: eight runs at once took about 40% more CPU time a trial than one alone
+JOBS ?= $(shell n=$$(nproc); echo $$(( n > 3 ? n / 2 : 2 )))
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGIC ?= magic

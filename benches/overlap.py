@@ -48,8 +48,7 @@ def pulse_points(begin):
 def run(setup, session, figure):
     starts, clear, power_down, stop = schedule()
     releases = [start + length + EDGE for (kind, length, _), start in zip(EVENTS, starts) if kind == "wake"]
-    # unseeded, so that every transient starts from the same operating point and the edges found in one hold in the next
-    trials = bench.Trials(session, setup, extra=bench.marker(releases), seed=False)
+    trials = bench.Trials(session, setup, extra=bench.marker(releases))
     codes = [bench.MID_CODE] * len(bench.TARGETS)
     half = setup.vdd / 2
 

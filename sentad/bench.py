@@ -53,10 +53,12 @@ WAKE_MAX_STEP = 5 * NS
 MARK = 1 * NS
 WAKE_WINDOW = (200 * NS, 1000 * NS)
 
-# Past the limit Newton falls back to gmin stepping, which is slower. At tt sample 4 gmin stepping
-# ended on a state that was no solution (the bench reference's gate at VDD) with no error printed, and
-# PATIENT_NEWTON found the solution there. It is not the default, because some samples need gmin
-# stepping after any number of iterations, and 3,000 for all took such runs from 300 to 950 CPU-s.
+# Newton needs about 150 iterations for the operating point of the whole macro; past the limit it falls
+# back to gmin stepping, which is slower. gmin stepping can end on a state that is no solution and
+# print no error (the bench reference's gate at VDD): it did at ss with 27 C and 1.8 V, and at tt
+# sample 4 with extra filter legs, where PATIENT_NEWTON found the solution. It is not the default,
+# because some samples need gmin stepping after any number of iterations, and 3,000 for all took such
+# runs from about 300 to 950 CPU-s.
 # Device bypass and a looser truncation error (trtol 15 for 7) take a pulse trial from about 2.2 to
 # 1.3 CPU-s and moved no threshold by more than 0.3%, but they move the schmitt edges of the wake and
 # clear-hold timers (the end of the wake interval by about 95 ns at tt), so a run that relies on
@@ -65,17 +67,13 @@ OPTIONS = ".option noinit klu itl1=500 bypass=1 trtol=15"
 PATIENT_NEWTON = "itl1=3000"
 TIMER_OPTIONS = ("bypass=0 trtol=7", "bypass=1 trtol=15")
 
-# Newton takes 60 to 1,100 iterations from zero to the operating point of the whole macro, most of
-# them on the bias lines, which have one solution each. The first good trial of a deck reads them at
-# its operating point, and the deck is loaded again with those values as nodesets. Latch, filter and
-# gate nodes are left unseeded, and so are the wake lines, which float while the macro is armed.
-SEEDED = ("ibias", "ref_gate", "xdut.vbp", *(f"xdut.{line}{stage}" for line in ("vb", "vr") for stage in range(1, 5)),
-          *(f"xdut.xbias.{line}" for line in ("vbi", "vbm", "vbn", "vbpd")))
+# main bias lines, each with one solution, that hold still at a trial's start
+CHECKED = ("ibias", "ref_gate", "xdut.vbp", *(f"xdut.{line}{stage}" for line in ("vb", "vr") for stage in range(1, 5)),
+           *(f"xdut.xbias.{line}" for line in ("vbi", "vbm", "vbn", "vbpd")))
 
-# No source moves in the first CHECK_TIME of a trial, so a seeded line that moves more than CHECK_DRIFT
-# there shows an operating point that is no solution. The trial is then run again, from a deck without
-# nodesets if it had them, else with PATIENT_NEWTON for the rest of the session, and fails if neither
-# helps.
+# No source moves in the first CHECK_TIME of a trial, so a bias line that moves more than CHECK_DRIFT
+# there shows an operating point that is no solution. The trial is then run again with PATIENT_NEWTON,
+# which stays for the rest of the session, and fails if that does not help.
 CHECK_TIME = 10 * NS
 CHECK_DRIFT = 0.01
 
@@ -187,36 +185,21 @@ class Trial:
 class Trials:
     """Pulses from a cleared state, each from its own operating point.
 
-    The trial deck is loaded once, and once more with its nodesets after the first good trial, and
-    its sources are altered between trials, because alterparam and reset would parse the whole
-    circuit again for every trial.
+    The trial deck is loaded once and its sources are altered between trials, because alterparam
+    and reset would parse the whole circuit again for every trial.
     """
 
-    def __init__(self, session, setup, search=False, extra="", seed=True):
+    def __init__(self, session, setup, search=False, extra=""):
         self.session = session
         self.vdd = SEARCH_VDD if search else setup.vdd
         self.vmon = SEARCH_VDD if search else setup.vmon
         self.probes = {"gate": gate_probe(setup.netlist), "reference": REFERENCE, "replica": REPLICA}
-        self.deck = (setup, "search" if search else "corner", f".include {TRIAL}\n{extra}", search)
-        self.patient = False
-        self._load()
-        self.seeded = not seed
-        self.count = 0
-        self.record = []
-
-    def _load(self, nodesets=""):
-        setup, name, body, search = self.deck
-        self.session.load(write_deck(setup, name, body + nodesets, search))
-        self.nodesets = bool(nodesets)
+        self.session.load(write_deck(setup, "search" if search else "corner", f".include {TRIAL}\n{extra}", search))
         self.sources = {}
         self.timers = False
-        if self.patient:
-            self.session.command("option " + PATIENT_NEWTON)
-
-    def _seed(self):
-        values = {node: self.session.vector(f"v({node})")[0] for node in SEEDED}
-        self._load("".join(f"\n.nodeset v({node})={value:.9g}" for node, value in values.items()))
-        self.seeded = True
+        self.patient = False
+        self.count = 0
+        self.record = []
 
     def _set(self, source, points):
         if self.sources.get(source) != points:
@@ -249,19 +232,15 @@ class Trials:
             self.session.command("option " + TIMER_OPTIONS[0 if timers else 1])
             self.timers = timers
         nodes = {probe: self.probes.get(probe, probe) for probe in probes}
-        seeding = not self.seeded and power_down[0][1] == 0
-        saved = dict.fromkeys((*OUTPUTS, *nodes.values(), *SEEDED))
+        saved = dict.fromkeys((*OUTPUTS, *nodes.values(), *CHECKED))
         self.session.transient(STEP, stop, [f"v({node})" for node in saved], largest)
         self.count += 1
         times = self.session.vector("time")
         drift, node = max((abs(measure.value_at(times, values, CHECK_TIME) - values[0]), node)
-                          for node, values in ((node, self.session.vector(f"v({node})")) for node in SEEDED))
+                          for node, values in ((node, self.session.vector(f"v({node})")) for node in CHECKED))
         if drift > CHECK_DRIFT:
             found = f"{node} moved by {drift * 1e3:.0f} mV in the first {CHECK_TIME / NS:.0f} ns"
-            if self.nodesets:
-                log(f"the seeded operating point is no solution ({found}), so the deck is loaded again without nodesets")
-                self._load()
-            elif not self.patient:
+            if not self.patient:
                 log(f"the operating point is no solution ({found}), so Newton gets {PATIENT_NEWTON} from now on")
                 self.patient = True
                 self.session.command("option " + PATIENT_NEWTON)
@@ -274,8 +253,6 @@ class Trials:
                                   self.vdd) for read in reads]
         waves = {probe: self.session.vector(f"v({node})") for probe, node in nodes.items()}
         waves.update(zip(OUTPUTS, outputs))
-        if seeding:
-            self._seed()
         return bits, times, waves
 
     def excursion(self, amplitude, final=0.0, second=None):

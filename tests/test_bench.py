@@ -146,8 +146,6 @@ class RecordingSession:
     def vector(self, name):
         if name == "time":
             return self.times
-        if name == "v(xdut.vb3)":
-            return [0.545] * len(self.times)
         if name in self.moving:
             self.moving.remove(name)
             return [0.57] + [1.8] * (len(self.times) - 1)
@@ -182,79 +180,27 @@ def test_timer_runs_go_back_to_the_default_options(tmp_path):
     assert session.commands[-1] == "option bypass=1 trtol=15"
 
 
-def test_first_trial_seeds_the_bias_lines_from_its_operating_point(tmp_path):
-    session = RecordingSession()
+def test_an_operating_point_that_moves_gets_a_patient_newton_which_stays(tmp_path):
+    session = RecordingSession(high=["v(q3)"], moving=["v(ref_gate)"])
     trials = trials_on(tmp_path, session)
-    assert session.loads == 1 and ".nodeset" not in session.deck
-    trials.pulse(0.3, [8] * 4)
-    assert "v(xdut.vb3)" in session.saved
-    assert session.loads == 2 and ".nodeset v(xdut.vb3)=0.545\n" in session.deck
-    assert session.deck.count(".nodeset") == len(bench.SEEDED)
-    assert "v(xdut.xcore.xs1.g)" not in session.deck
-
-    # the reloaded deck has its own sources, so the next trial sets them all again
-    session.commands.clear()
-    trials.pulse(0.3, [8] * 4)
-    assert session.loads == 2
-    assert sum(command.startswith("alter @v.xtrim") for command in session.commands) == 16
-
-
-def test_an_operating_point_that_moves_is_run_again(tmp_path):
-    session = RecordingSession(high=["v(q3)"])
-    trials = trials_on(tmp_path, session)
-    trials.pulse(0.3, [8] * 4)
-    assert session.loads == 2 and ".nodeset" in session.deck
-
-    # a seeded one, from a deck without nodesets
-    session.moving = ["v(ref_gate)"]
     assert trials.pulse(0.8, [8] * 4) == (0, 0, 0, 1)
-    assert session.loads == 3 and ".nodeset" not in session.deck
-    assert trials.count == 2 and len(trials.record) == 2
-    assert not any(bench.PATIENT_NEWTON in command for command in session.commands)
-
-    # then an unseeded one with a patient Newton, which stays
-    session.moving = ["v(xdut.xbias.vbn)"]
-    assert trials.pulse(0.8, [8] * 4) == (0, 0, 0, 1)
-    assert session.loads == 3 and trials.count == 3
+    assert "v(xdut.xbias.vbn)" in session.saved and "v(ref_gate)" in session.saved
     assert session.commands.count("option " + bench.PATIENT_NEWTON) == 1
+    assert trials.count == 1 and len(trials.record) == 1
 
-    # and one that still moves is an error
     session.moving = ["v(xdut.vb2)"]
     with pytest.raises(SpiceError, match="no solution: xdut.vb2 moved by 1230 mV in the first 10 ns"):
         trials.pulse(0.8, [8] * 4)
+    assert session.commands.count("option " + bench.PATIENT_NEWTON) == 1
 
 
-def test_a_deck_seeds_only_from_a_good_operating_point(tmp_path):
-    session = RecordingSession(moving=["v(ibias)"])
-    trials = trials_on(tmp_path, session)
-    trials.pulse(0.3, [8] * 4)
-    assert trials.count == 1
-
-    # the patient Newton is set again on the deck that carries the nodesets
-    assert session.loads == 2 and ".nodeset v(ibias)=0\n" in session.deck
-    assert session.commands[-1] == "option " + bench.PATIENT_NEWTON
-
-    session = RecordingSession(moving=["v(ibias)", "v(ibias)"])
-    trials = trials_on(tmp_path, session)
-    with pytest.raises(SpiceError, match="no solution: ibias moved"):
-        trials.pulse(0.3, [8] * 4)
-    assert session.loads == 1
-
-
-def test_no_seed_from_a_power_down_start_or_when_asked_not_to(tmp_path):
+def test_an_operating_point_that_holds_still_needs_no_patient_newton(tmp_path):
     session = RecordingSession()
     trials = trials_on(tmp_path, session)
-    trials.run([8] * 4, [(0.0, 1.62)], 400 * NS, [], power_down=((0.0, 1), (1e-6, 0)))
-    assert session.loads == 1
     trials.pulse(0.3, [8] * 4)
-    assert session.loads == 2
-
-    session = RecordingSession()
-    setup = bench.Setup.from_environment(environment(tmp_path))
-    setup.netlist.write_text(HIERARCHICAL)
-    trials = bench.Trials(session, setup, seed=False)
-    trials.pulse(0.3, [8] * 4)
-    assert session.loads == 1 and ".nodeset" not in session.deck
+    trials.pulse(0.4, [8] * 4)
+    assert not any(bench.PATIENT_NEWTON in command for command in session.commands)
+    assert session.loads == 1 and trials.count == 2
 
 
 def test_a_trial_holds_its_sources_while_the_operating_point_is_checked(tmp_path):

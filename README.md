@@ -121,7 +121,9 @@ table. `make layout` draws the core into build/layout with Magic, and
 Python tests and then `signoff run` on every configuration in signoff/ (the
 macro, and the drawn core with DRC, LVS and extraction). CI runs `.ci/run`,
 which installs what it needs, calls `make test`, prints its wall time and the
-CPU time of its children, and prints the open items. `make crossed` runs the
+CPU time of its children and the open items, and ends with each
+configuration's verdict and any failed item that is not open (the whole
+output stays in build/ci.log). `make crossed` runs the
 configurations in signoff/crossed at the corner crossings that the locked
 corners do not visit. It is not part of CI.
 
