@@ -283,17 +283,18 @@ Operating points seeded from a first solve
    scratch.
 
 Bias lines seeded from the first trial
-   The seeding was brought back for the main bias lines alone (IBIAS, the
-   bench reference, vbp, vb1 to vb4, vr1 to vr4, vbi, vbm, vbn and vbpd),
-   which have one solution each, and never for latch, filter, gate or wake
-   nodes. Newton had taken 60 to 1,100 iterations to each operating point
-   and took about 30 for most seeded ones. With a first seeded set that
-   also held the wake and boost lines, the 31 runs of the thresholds bench
-   at tt gave the same thresholds as unseeded ones in every sample, as
-   did the monotonic bench at ss_cold, the trim bench at ss_cold, -20 C,
-   1.98 V and the rejection bench at ff_hot. Their CPU time fell by 25, 32,
-   23 and 53%. The overlap bench stays unseeded, because it places pulses
-   against edges found in an earlier transient of the same deck.
+   The seeding was tried again for the bias lines alone, never for latch,
+   filter or gate nodes. With a set that also held the wake and boost lines
+   the 31 runs of the thresholds bench at tt gave the same thresholds as
+   unseeded ones in every sample, as did the monotonic bench at ss_cold, the
+   trim bench at ss_cold, -20 C, 1.98 V and the rejection bench at ff_hot,
+   and CPU time fell by 25 to 53% (CI took 116 CPU-minutes). With the set cut
+   to the main lines (IBIAS, the bench reference, vbp, vb1 to vb4, vr1 to vr4,
+   vbi, vbm, vbn and vbpd), CI read 13 bubbles at tt sample 10, with stage 3
+   trimmed to -23%, and a reversal at ff_hot, which unseeded runs never
+   showed. Nodesets can steer the operating point of this circuit into
+   wrong states that the bias lines do not reveal, so every trial solves its
+   operating point unseeded.
 
 Operating points that are no solution
    With the filter restore in, trimmed_mismatch failed in CI at tt sample 4
@@ -306,13 +307,15 @@ Operating points that are no solution
    worse. 3,000 iterations solved the sample directly (trim codes 8, 9, 6
    and 7, seeded and unseeded alike), but as the default they took runs of
    samples that need gmin stepping anyway from about 300 to 950 CPU-s. Every
-   trial now checks that no seeded line moves by more than 10 mV in its
-   first 10 ns, while no source moves. A seeded deck that fails the check is
-   loaded again without nodesets, an unseeded one gets 3,000 iterations for
-   the rest of its session, and a trial that still fails stops the bench
-   with an error. Seeding starts only from an operating point that passed.
-   The plain decks (function, wakeup, supply and the core's own bench) keep
-   500 iterations and have no such check.
+   trial now checks that no main bias line moves by more than 10 mV in its
+   first 10 ns, while no source moves. A session whose trial fails the check
+   gets 3,000 iterations from then on, and a trial that still fails stops
+   the bench with an error. Without the extra legs the check also fails at
+   ss with 27 C and 1.8 V, the trim search's conditions, in every run at
+   ss_cold, so those runs take the longer Newton. Earlier runs there started
+   their trials from such a state unnoticed, relying on the bias to settle
+   again before each pulse. The plain decks (function, wakeup, supply and the
+   core's own bench) keep 500 iterations and have no such check.
 
 Function sequence at the small step throughout
    The function sequence ran at a 5 ns maximum step over its whole 14 us,
