@@ -1,7 +1,6 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
-# half the cores: eight runs at once took about 40% more CPU time a trial than one alone
-JOBS ?= $(shell n=$$(nproc); echo $$(( n > 3 ? n / 2 : 2 )))
+JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGIC ?= magic
