@@ -12,7 +12,7 @@ def run(setup, session, figure):
     for stage, code in enumerate(codes):
         figure(f"code{stage + 1}", code)
 
-    corner = bench.Trials(session, setup)
+    corner = bench.Trials(session, setup, extra=bench.function_marker())
     trimmed = corner.thresholds(codes, bench.TRIMMED)
     for stage, target in enumerate(bench.TARGETS):
         figure(f"thr{stage + 1}_err_pct", measure.error_pct(trimmed[stage], target))

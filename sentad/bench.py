@@ -367,16 +367,25 @@ def wake_marks(releases, spacing=WAKE_MAX_STEP):
     return [release + step * spacing for release in releases for step in steps]
 
 
+def function_marker():
+    """The marker source for the function sequence's wake windows, loaded with the deck that runs it.
+
+    Step marks set by altering vstep took a command of about 4 kB, which ngspice once refused with
+    'missing }' in one of twelve identical runs, so these breakpoints come with the deck.
+    """
+    timeline = sequence.build()
+    return marker([time for (time, level), (_, before) in zip(timeline.power_down[1:], timeline.power_down) if before and not level])
+
+
 def function_errors(trials, codes):
-    """Wrong codes over the function sequence at the given trim codes, in the trial circuit."""
+    """Wrong codes over the function sequence at the given trim codes, in a trial circuit loaded with function_marker()."""
     timeline = sequence.build()
     vmon = [(time, trials.vmon + level) for time, level in timeline.vmon]
     steps = [[(0.0, code), (timeline.trim_alternate, code), (timeline.trim_alternate + EDGE, sequence.ALTERNATE_CODE),
               (timeline.trim_back, sequence.ALTERNATE_CODE), (timeline.trim_back + EDGE, code)] for code in codes]
     reads = [read for read, _ in timeline.reads]
-    releases = [time for (time, level), (_, before) in zip(timeline.power_down[1:], timeline.power_down) if before and not level]
     found, _, _ = trials.run(steps, vmon, timeline.stop, reads, clear=timeline.clear, power_down=timeline.power_down,
-                             timers=True, marks=wake_marks(releases))
+                             timers=True)
     wrong = 0
     for (read, expected), bits in zip(timeline.reads, found):
         text = measure.code_text(bits)

@@ -156,7 +156,12 @@ moved by at most 0.3%), and runs that depend on the wake or clear-hold timers
 keep the default options with step marks over those windows (whether the
 function sequence's marks act as breakpoints is an open item). A trial costs
 about 2 CPU-s at tt on one core and about 40% more when eight runs share the
-machine.
+machine. ngspice's gmin stepping can end an operating point on a state that
+is no solution without printing an error, so each trial checks that no main
+bias line moves by more than 10 mV in its first 10 ns, while every source
+holds still. A session whose trial fails the check gets 3,000 Newton
+iterations from then on (every run at ss_cold does, at the trim search's
+27 C and 1.8 V), and a trial that fails again stops its bench.
 
 ## Files
 
