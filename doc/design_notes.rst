@@ -80,8 +80,9 @@ Filter node memory after a large pulse
    read every code right at tt, ss_cold and ff_hot. The same memory still
    lowers stage 4 by 5.6% and stage 3 by 9.2% after a 0.95 V pulse at
    ss_cold with 1.98 V (extracted core, two-pulse trials below), which with
-   the coarser trim leaves function_trimmed missed there: 0.65 V sets Q[3]
-   after 0.95 V.
+   the coarser trim left function_trimmed missed there: 0.65 V set Q[3]
+   after 0.95 V. That miss came with trim codes picked from operating points
+   that were no solution (below), and the row is met since they are checked.
 
    Twice the filter bias cut the lowering from 10% to 7% on the schematic,
    not enough alone. Restoring f while the bypass holds g met the row. A
@@ -98,7 +99,8 @@ Filter node memory after a large pulse
    27 C and 1.8 V (the trim search's conditions) came out of gmin stepping as
    a state that was no solution for some codes, the fallback to 3,000 Newton
    iterations then ran in every trial of those runs, and CI went past its
-   CPU budget. The restore comes back once its operating point converges.
+   CPU budget. They stay out, because the row is met without them once the
+   operating points are checked (below).
 
 Bias and wake-up
 ----------------
@@ -328,3 +330,13 @@ Function sequence at the small step throughout
    The sequence read every code right at tt, -20 C, 1.62 V after trim, and
    the trim bench there took 158 CPU-s on its own, against 211 CPU-s in
    a CI run that shared the machine with other jobs.
+
+Step marks refused by ngspice
+   In one CI run the trim bench at tt, 85 C, 1.98 V stopped with 'missing }'
+   from ngspice on the alter of vstep that carried the function sequence's
+   step marks, about 4 kB of breakpoints, while the eleven other runs sent
+   the same command without error. The function sequence now takes its marks
+   from a source loaded with the trim bench's corner deck, as the overlap
+   bench does (1 ns apart from 200 to 1,000 ns after the PD release). The
+   cause in ngspice was not found. In an earlier run libngspice also left
+   empty files with garbled names in the project root.

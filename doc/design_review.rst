@@ -37,13 +37,14 @@ covers it today. A row whose run does not exist yet says so.
      - serious
      - The filter bias restores the filter node, and CLR and the wake
        interval close the bypass switches, which restore every gate. Stage 4
-       is still 5.6% low after a 0.95 V pulse at ss_cold with 1.98 V, and
-       function_trimmed is open there. Extra legs that recharge the filter
-       node while the bypass is closed met that row, but were taken out
-       because the operating point did not converge with them (design notes).
+       is still 5.6% low after a 0.95 V pulse at ss_cold with 1.98 V. That
+       missed function_trimmed there while the trim search at ss_cold ran
+       from operating points that were no solution, and the row is met since
+       they are checked. Extra legs that recharge the filter node while the
+       bypass is closed were tried and taken out (design notes).
      - falling-amplitude sequence in the function bench (function_tt) and in
        the trim bench at every corner, supply and temperature
-       (function_trimmed, open)
+       (function_trimmed)
    * - R3
      - An IBIAS pin clamped to VSS in power-down sinks the live reference's
        whole 1 uA, and the restart charges the bias lines at only 1 uA.

@@ -40,8 +40,8 @@ every row below is simulated on its extracted netlist.
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` on a clean clone, 141
-CPU-minutes and 24 minutes on 8 cores).
+The figures below come from the CI run (`.ci/run` on a clean clone, 161
+CPU-minutes and 25 minutes on 8 cores).
 sentad_core is simulated from its extracted netlist (Magic, capacitance only) and sentad_bias, which is not drawn, from its schematic with
 junction areas and estimated wire loads. The limits are the specification's.
 The margin is the limit over the worst figure, given where the limit is not a
@@ -50,11 +50,11 @@ count of zero.
 | Row | Limit | Worst figure | Where | Margin |
 |---|---|---|---|---|
 | function_tt | 0 wrong codes | 0 of 17 codes wrong | tt, code 8 | |
-| function_trimmed | 0 wrong codes | 1 (open item) | ss_cold at 1.98 V, -20 C and 85 C; 0 at the other 10 points | missed |
+| function_trimmed | 0 wrong codes | 0 | every corner, supply and temperature | |
 | thr1_trimmed | within 20% | -7.8% (range -7.8 to +4.7%) | ss_cold, -20 C, 1.98 V | 2.6 |
 | thr2_trimmed | within 20% | +7.8% (range -1.6 to +7.8%) | tt, -20 C, 1.62 V | 2.6 |
 | thr3_trimmed | within 20% | -4.7% and +4.7% | tt, -20 C, 1.62 V | 4.3 |
-| thr4_trimmed | within 20% | -17.2% (range -17.2 to +7.8%) | ss_cold, -20 C, 1.98 V | 1.16 |
+| thr4_trimmed | within 20% | -7.8% and +7.8% | ss_cold, -20 C, 1.98 V | 2.6 |
 | untrimmed error (printed) | none | +7.8, +4.7, +1.6, -1.6% at tt; +20.3, +17.2, +14.1, +10.9% at ss_cold; -1.6, -7.8, -10.9, -14.1% at ff_hot | code 8, each corner's own supply and temperature | |
 | code_monotonic | 0 codes | 0 | every corner | |
 | negative_immunity | 0 codes | 0 (gate share after the return edge 0.59 to 0.74) | every corner | |
@@ -136,16 +136,17 @@ signoff/pending, each with its reason and best figure.
 ## Simulation time
 
 A trial is one pulse from its own operating point with CLR asserted, about
-430 ns of transient. In the CI run, `make test` took 141 CPU-minutes and
-24 minutes on 8 cores. The command benches report their own CPU time:
+430 ns of transient. In the CI run, `make test` took 161 CPU-minutes and
+25 minutes on 8 cores, over the 150 CPU-minute budget (an open item). The
+command benches report their own CPU time:
 
 | Bench | Runs | CPU-minutes | Trials a run |
 |---|---|---|---|
-| trim | 12 | 36.8 | 20 for the search, 16 at the corner, the function sequence |
-| monotonic | 13 | 42.4 | 20 for the search, 16 transitions, 20 grid pulses, 4 negative pulses |
-| thresholds | 31 | 26.0 | 20 |
-| overlap | 3 | 9.2 | two long transients |
-| rejection | 3 | 6.7 | 20 for the search, 20 untrimmed, 3 long trials |
+| trim | 12 | 50.1 | 20 for the search, 16 at the corner, the function sequence |
+| monotonic | 13 | 44.8 | 20 for the search, 16 transitions, 20 grid pulses, 4 negative pulses |
+| thresholds | 31 | 28.4 | 20 |
+| overlap | 3 | 10.2 | two long transients |
+| rejection | 3 | 7.9 | 20 for the search, 20 untrimmed, 3 long trials |
 | function, wakeup, supply decks, faults, layout, the drawn core's checks and the wake crossing | | about 20 | |
 
 The trim search uses the trim's linearity: four pulses at the target find the
@@ -154,7 +155,7 @@ stage instead of 14. Brackets and step counts follow each row's resolution,
 pulse trials run with device bypass and a looser truncation error (thresholds
 moved by at most 0.3%), and runs that depend on the wake or clear-hold timers
 keep the default options with step marks over those windows (whether the
-function sequence's marks act as breakpoints is an open item). A trial costs
+overlap bench's altered marks act as breakpoints is an open item). A trial costs
 about 2 CPU-s at tt on one core and about 40% more when eight runs share the
 machine. ngspice's gmin stepping can end an operating point on a state that
 is no solution without printing an error, so each trial checks that no main
