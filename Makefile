@@ -12,7 +12,8 @@ OPENVAF ?= openvaf
 
 all: model function
 
-function: model
+# the macro's configuration simulates the drawn core, so its layout is built first
+function: model layout
 	$(SIGNOFF) sim signoff/sentad.toml function --corner tt
 	@$(PYTHON) -m sentad.table build/signoff/sentad.sim.function/spec/function/tt/run.log
 
@@ -55,7 +56,7 @@ RECORD_CORNER ?= tt
 RECORD_RUN := build/records/signoff/spec/model/$(RECORD_CORNER)
 RECORDS := trim_curves pulse_width spacing eft_burst
 
-plots: doc/code_amplitude.png doc/threshold_temperature.png doc/trim_curves.png
+plots: doc/code_amplitude.png doc/threshold_temperature.png doc/trim_curves.png doc/threshold_width.png
 
 doc/code_amplitude.png: $(SPEC_DIR)/values.csv sentad/plots.py
 	$(DATASHEET_PYTHON) -m sentad.plots codes $(SPEC_DIR) $@
@@ -65,6 +66,9 @@ doc/threshold_temperature.png: $(SPEC_DIR)/values.csv sentad/plots.py
 
 doc/trim_curves.png: doc/records/trim_curves_$(RECORD_CORNER).md sentad/plots.py
 	$(DATASHEET_PYTHON) -m sentad.plots trim $< $@
+
+doc/threshold_width.png: $(SPEC_DIR)/values.csv doc/records/pulse_width_$(RECORD_CORNER).md sentad/plots.py
+	$(DATASHEET_PYTHON) -m sentad.plots width $(SPEC_DIR) $@ --record doc/records/pulse_width_$(RECORD_CORNER).md
 
 .PHONY: records
 

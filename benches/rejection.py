@@ -7,6 +7,10 @@ from sentad import bench, measure
 
 RAMP = (1.62, 1.98, 1000e-9)
 STEP = 0.1
+# code 15 lifts a threshold by 1.5 to 1.7 times over the corners; 4 steps over +-25% of 1.6 times the
+# code 8 threshold resolve 3.1%, and one extension reaches 0.8 to 2.4 times it
+REACH_LIFT = 1.6
+REACH_BRACKET = (0.75, 1.25, 4, 1)
 
 
 def run(setup, session, figure):
@@ -34,6 +38,13 @@ def run(setup, session, figure):
     untrimmed = corner.thresholds([bench.MID_CODE] * len(bench.TARGETS), bench.UNTRIMMED)
     bench.log(f"thresholds at code {bench.MID_CODE} {', '.join(f'{value:.4f}' for value in untrimmed)} V")
 
+    # Trim reach: code 15 lifts each threshold by a factor, so the lowest untrimmed error that it
+    # corrects is the code 8 threshold over the code 15 one, less one. Each bisection is centred on
+    # the code 8 threshold times REACH_LIFT.
+    top = [corner.threshold(stage, [bench.CODES - 1] * len(bench.TARGETS), value * REACH_LIFT * REACH_BRACKET[0],
+                            value * REACH_LIFT * REACH_BRACKET[1], *REACH_BRACKET[2:])[0] for stage, value in enumerate(untrimmed)]
+    bench.log(f"thresholds at code {bench.CODES - 1} {', '.join(f'{value:.4f}' for value in top)} V")
+
     figure("ramp_changes", measure.count_changed_bits(clear, bits))
     figure("step_changes", step_changes)
     figure("ramp_share", ramp_share)
@@ -41,6 +52,8 @@ def run(setup, session, figure):
     figure("tau_g_ns", tau / bench.NS)
     for stage, target in enumerate(bench.TARGETS):
         figure(f"thr{stage + 1}_untrimmed_err_pct", measure.error_pct(untrimmed[stage], target))
+    for stage, value in enumerate(top):
+        figure(f"thr{stage + 1}_reach_pct", measure.error_pct(untrimmed[stage], value))
     bench.log(f"{searched} trials in the search, {corner.count - begun} at the corner")
 
 

@@ -39,9 +39,12 @@ xpo g vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.5
 * states, and the shared vbp line sees no step when a stage sets.
 xpk a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=10 m=10
 xna a b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* long to limit crowbar current while a rests at the clamp level at ff_hot
-xpb b a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnb b a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.75 um long: shorter raises b sooner at ss_cold, where vdd is lowest, but moves the start of
+* regeneration towards the clamp at ff_hot, where it must stay 0.25 V below with three sigma
+xpb b a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.6 x 0.3 um so that its offset, 17 mV sigma in the kit against 55 mV at 0.42 x 0.15 um, keeps
+* the start of regeneration 0.25 V below the clamp at ff_hot with three sigma of mismatch
+xnb b a vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.17 as=0.17 pd=1.78 ps=1.78
 
 * clamp on a
 * takes the keeper current at rest so a sits near 1.1 V instead of vdd. A keeper left

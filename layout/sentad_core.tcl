@@ -14,15 +14,15 @@ set stages {
 array set size {
     mn {0.5 4}     mr {0.5 4}     md {2 1}       mo {2 1}
     pr {1 4}       pf {2 8}       po {2 8}       pk {1 4}
-    pb {0.42 2}    na {0.42 0.15} nb {0.42 0.15} cl {1 0.5}
+    pb {0.42 0.75}    na {0.42 0.15} nb {0.6 0.3} cl {1 0.5}
     nc {0.84 0.15} pq1 {0.84 0.15} nq1 {0.42 0.15} pq2 {2 0.15}
     nq2 {1 0.15}   sw {0.84 0.15} py {0.42 0.15} ny {0.42 0.15}
     dum {0.42 0.15} npr {0.42 0.5} npb {0.42 0.5} ppd {0.42 0.15}
     npd {0.42 0.15} pau {0.42 0.15}
 }
 set pmos_roles {pr pf po pk pb cl pq1 pq2 py ppd pau}
-# short devices on the latch node, drawn flush with the top of the pmos row
-set top_roles {pb cl pau}
+# short devices on the latch nodes, drawn flush with the top of the pmos row
+set top_roles {pb cl pau pq1}
 set pr_fingers 10
 set pk_fingers 10
 set lrsh 66
@@ -38,8 +38,10 @@ set trunk_pitch 1.2
 set trunk_width 0.4
 set finger_gap 0.3
 set global_nets {vdd vbp vss pdi byp clri}
-set trunk_order {g f a vbp vr vb q b qb bypb pdb vdd vss clri byp pdi}
-set near_nets {a g f}
+set trunk_order {g f b a vbp vr vb q qb bypb pdb vdd vss clri byp pdi}
+set near_nets {a b g f}
+set latch_nets {a b}
+set latch_gap 3.6
 set quiet_nets {vbp}
 set noisy_nets {clri byp}
 set quiet_gap 8.0
@@ -175,11 +177,17 @@ proc finger {role d g s {dev {}}} {
     if {$dev eq {}} {
         set dev [expr {$role in $pmos_roles ? "sky130_fd_pr__pfet_01v8" : "sky130_fd_pr__nfet_01v8"}]
     }
-    return [dict create role $role dev $dev w $w l $l nets [list $d $g $s] rows 0 flip 0]
+    return [dict create role $role dev $dev w $w l $l nets [list $d $g $s] rows 0 flip 0 via {}]
 }
 
 proc flipped {f {flip 1}} {
     dict set f flip $flip
+    return $f
+}
+
+# the net leaves this finger through a via stack straight into its trunk
+proc to_trunk {f net} {
+    dict set f via $net
     return $f
 }
 
@@ -202,15 +210,16 @@ proc stage_rows {stage} {
     set n [dict get $stage n]
     set half [expr {$n / 2}]
 
-    # nmos: sense pair, then latch and switches, then the filter mirror. The row is
-    # flipped and xnb and xpb are turned the other way, so every pin of the latch
-    # node a lands in the two channels between the pmos and nmos rows. The sense
-    # fingers sit between the replica fingers with their drains facing, so a
-    # leaves the pair at one place.
-    set nrow [list [dummy mr] [finger mr vr vr vss] [finger mn vss g a] [finger mn a g vss] \
-        [finger mr vss vr vr] [dummy mr]]
-    lappend nrow [finger na a b vss] [flipped [finger nb b a vss] 0] [finger nc b clri vss] \
-        [finger nq1 qb b vss] [finger nq2 q qb vss] [finger sw g byp vb] \
+    # nmos: sense pair with the latch between its two fingers, then switches and
+    # the filter mirror. Every finger but xnb and xnc is flipped, so every pin of
+    # a lands in the channel below the row and every pin of b in the channel above.
+    # The sense fingers face the latch with their drains and stay interdigitated
+    # with the replica about one centre.
+    set latch [list [finger na a b vss] [flipped [finger nb b a vss] 0] \
+        [flipped [finger nc b clri vss] 0] [finger nq1 qb b vss]]
+    set nrow [list [dummy mr] [finger mr vr vr vss] [finger mn vss g a] {*}$latch \
+        [finger mn a g vss] [finger mr vss vr vr] [dummy mr]]
+    lappend nrow [finger nq2 q qb vss] [finger sw g byp vb] \
         [finger ny bypb byp vss] [finger dum g bypb g] [finger npr vr pdi vss] \
         [finger npb vb pdi vss] [finger npd pdb pdi vss]
     set outputs {}
@@ -219,20 +228,22 @@ proc stage_rows {stage} {
     }
     lappend nrow [dummy md] {*}[lrange $outputs 0 [expr {$half - 1}]] \
         [finger md f f vss] {*}[lrange $outputs $half end] [dummy md]
-    set nrow [lmap f $nrow {expr {[dict get $f role] eq "nb" ? $f : [flipped $f]}}]
+    set nrow [lmap f $nrow {expr {[dict get $f role] in {nb nc} ? $f : [flipped $f]}}]
 
-    # pmos: keeper beside the latch devices, filter and return legs, replica
-    set prow [list [stack pk a vbp vdd $pk_fingers]]
-    lappend prow [flipped [finger pb b a vdd]] [finger cl vss pdi a] [finger pau a pdb vdd] \
-        [finger pq1 qb b vdd] [finger pq2 q qb vdd] [finger py bypb byp vdd] \
-        [finger ppd pdb pdi vdd]
+    # pmos: replica, then the buffer and latch devices and the keeper over the
+    # sense pair, then the filter and return legs. xpb and xpq1 are turned so that
+    # a and b leave upwards, and the b trunk comes down onto the xpb drain instead
+    # of crossing the row to a channel below it.
+    set prow [list [stack pr vr vbp vdd $pr_fingers] [finger pq2 q qb vdd] \
+        [flipped [finger pq1 qb b vdd]] [to_trunk [flipped [finger pb b a vdd]] b] \
+        [finger cl vss pdi a] [finger pau a pdb vdd] [stack pk a vbp vdd $pk_fingers] \
+        [finger ppd pdb pdi vdd] [finger py bypb byp vdd]]
     set returns {}
     for {set k 0} {$k < $n} {incr k} {
         lappend returns [finger po g vbp vdd]
     }
     lappend prow {*}[lrange $returns 0 [expr {$half - 1}]] [finger pf f vbp vdd] \
         {*}[lrange $returns $half end]
-    lappend prow [stack pr vr vbp vdd $pr_fingers]
 
     # the resistor row is tallest, so it sits furthest from the array
     return [list [list res {}] [list pmos $prow] [list nmos $nrow]]
@@ -300,6 +311,10 @@ proc lay_row {kind fingers stage x0 prefix} {
         foreach {net box dir} $terms {
             lassign $box tx0 ty0 tx1 ty1
             set y [expr {$lift + ($dir eq "up" ? $ty1 - $by0 : $ty0 - $by0)}]
+            if {$net eq [dict get $f via]} {
+                set dir via
+                set y [expr {$lift + ($ty0 + $ty1) / 2.0 - $by0}]
+            }
             lappend pins [list $net [expr {$ox + ($tx0 + $tx1) / 2.0}] \
                 [expr {max(0.26, min(0.3, $tx1 - $tx0))}] $y $dir]
         }
@@ -342,7 +357,7 @@ proc chain_pins {items} {
     return [list $pins $straps $height]
 }
 
-# Track assignment: the latch node and the gate nets take the tracks nearest the
+# Track assignment: the latch nodes and the gate nets take the tracks nearest the
 # row, so their stubs are shortest; vbp sits between empty tracks, because a step
 # coupled into the bias line moves every weak-inversion leg; the rest are packed
 # left-edge. Returns net -> track index and the track count.
@@ -480,8 +495,8 @@ proc median {values} {
 }
 
 # nearest free place to x on the trunk grid, clear of the trunks already placed
-# and at least gap away from every place in avoid
-proc free_x {x taken limit {avoid {}} {gap 0}} {
+# and of every place in avoid by the gap given with it
+proc free_x {x taken limit {avoid {}}} {
     global trunk_pitch
     for {set k 0} {$k < 400} {incr k} {
         set step [expr {($k + 1) / 2 * ($k % 2 ? 1 : -1) * 0.2}]
@@ -494,7 +509,7 @@ proc free_x {x taken limit {avoid {}} {gap 0}} {
                 break
             }
         }
-        foreach t $avoid {
+        foreach {t gap} $avoid {
             if {abs($candidate - $t) < $gap} {
                 set clear 0
             }
@@ -517,13 +532,17 @@ foreach stage $stages rows $all_rows {
     # channels a net touches; every net in more than one gets a trunk
     set seen [dict create]
     set where [dict create]
+    set via_x [dict create]
     set r 0
     foreach row $rows {
         foreach pin [dict get $row pins] {
             lassign $pin net x w y dir
-            set channel "$r [expr {$dir eq "up" ? "up" : "down"}]"
+            set channel "$r [expr {$dir in {up via} ? $dir : "down"}]"
             dict lappend seen $net $channel
             dict lappend where $net $x
+            if {$dir eq "via"} {
+                dict set via_x $net $x
+            }
         }
         incr r
     }
@@ -536,7 +555,7 @@ foreach stage $stages rows $all_rows {
             set nets {}
             foreach pin [dict get $row pins] {
                 lassign $pin net x w y dir
-                if {($dir eq "up") == ($side eq "up")} {
+                if {$dir ne "via" && ($dir eq "up") == ($side eq "up")} {
                     lappend nets $net
                 }
             }
@@ -591,6 +610,7 @@ foreach stage $stages rows $all_rows {
     # A noisy trunk sits over its own pins beside the bias line, so its track
     # there stays short. The global trunks also run past the resistor row with
     # nothing between them, so noisy trunks keep quiet_gap from the bias trunk.
+    # A latch trunk keeps latch_gap from every other trunk to keep its load down.
     foreach net $trunks {
         if {$net in {g f}} continue
         set target [median [dict get $where $net]]
@@ -601,11 +621,23 @@ foreach stage $stages rows $all_rows {
             }
             foreach quiet $quiet_nets {
                 if {[dict exists $trunk_x $quiet]} {
-                    lappend avoid [dict get $trunk_x $quiet]
+                    lappend avoid [dict get $trunk_x $quiet] $quiet_gap
                 }
             }
         }
-        dict set trunk_x $net [free_x $target [dict values $trunk_x] $slice_width $avoid $quiet_gap]
+        dict for {other place} $trunk_x {
+            if {$net in $latch_nets || $other in $latch_nets} {
+                lappend avoid $place $latch_gap
+            }
+        }
+        if {[dict exists $via_x $net]} {
+            set target [dict get $via_x $net]
+        }
+        set x [free_x $target [dict values $trunk_x] $slice_width $avoid]
+        if {[dict exists $via_x $net] && abs($x - $target) > 0.01} {
+            error "trunk of $net cannot reach its via at $target"
+        }
+        dict set trunk_x $net $x
     }
 
     set tracks [dict create]
@@ -616,7 +648,7 @@ foreach stage $stages rows $all_rows {
             set spans [dict create]
             foreach pin [dict get $row pins] {
                 lassign $pin net x w y dir
-                if {($dir eq "up") != ($side eq "up")} continue
+                if {$dir eq "via" || ($dir eq "up") != ($side eq "up")} continue
                 set lo [expr {$x - $w / 2.0 - 0.3}]
                 set hi [expr {$x + $w / 2.0 + 0.3}]
                 if {[dict exists $spans $net]} {
@@ -736,6 +768,15 @@ foreach stage $stages rows $all_rows slice $slices levels $stack {
         # stubs from each pin to its track
         foreach pin [dict get $row pins] {
             lassign $pin net x w y dir
+            if {$dir eq "via"} {
+                set xv [expr {$sx0 + $x}]
+                set yv [expr {$base + $y}]
+                rect m1 [expr {$xv - 0.13}] [expr {$yv - 0.21}] [expr {$xv + 0.13}] [expr {$yv + 0.21}]
+                rect m2 [expr {$xv - 0.14}] [expr {$yv - 0.28}] [expr {$xv + 0.14}] [expr {$yv + 0.28}]
+                via1 $xv $yv
+                dict lappend via_y $net $yv
+                continue
+            }
             set side [expr {$dir eq "up" ? "up" : "down"}]
             set assigned [lindex [dict get $tracks "$r $side"] 0]
             set track_y [lindex [dict get $level $side] [dict get $assigned $net]]

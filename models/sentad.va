@@ -11,11 +11,11 @@
 
 // One detector stage: the gate G and the filter node F, the trim settling of dV and the latch node A.
 // w is G - VR, the sense NMOS overdrive; f is F above its rest; a is the latch node in volts.
-`define STAGE(w, f, dvs, a, q, t0, t1, t2, t3, k0, share, kf, rate, tau_g, dv, ikeep, irep, ca) \
+`define STAGE(w, f, dvs, a, q, t0, t1, t2, t3, k0, share, kf, rate, tau_g, dv, ikeep, irep, ca, n_filter, a_clamp, a_switch) \
     code = 8.0 * `STEP((V(t3, vss) - half) / vlogic) + 4.0 * `STEP((V(t2, vss) - half) / vlogic) \
         + 2.0 * `STEP((V(t1, vss) - half) / vlogic) + `STEP((V(t0, vss) - half) / vlogic); \
     `STATE(dvs, 0.0, (dv * (trim_offset + code) / (trim_offset + 8.0) - V(dvs)) / tau_trim) \
-    diode = rate * (`SOFT_EXP(V(f) / nvt_filter) - 1.0); \
+    diode = rate * (`SOFT_EXP(V(f) / (n_filter * $vt)) - 1.0); \
     `STATE(f, kf * V(vmon, vss), -armed * diode - pdl * (V(f) + f_pd) / tau_pd) \
     `STATE(w, k0 * V(vmon, vss), -armed * (k0 * share / kf) * diode - armed * (V(w) + V(dvs)) / tau_g \
         - bypass * (V(w) + V(dvs)) - pdl * (V(w) + vr_rest) / tau_pd) \
@@ -96,14 +96,23 @@ parameter real ca_2 = 58e-15 from (0:inf);
 parameter real ca_3 = 58e-15 from (0:inf);
 parameter real ca_4 = 58e-15 from (0:inf);
 
-// subthreshold slope factors of the sense NMOS and the filter diode
+// subthreshold slope factors of the sense NMOS and of each filter diode
 parameter real n_sense = 1.5 from (0:inf);
-parameter real n_filter = 1.65 from (0:inf);
+parameter real n_filter_1 = 1.65 from (0:inf);
+parameter real n_filter_2 = 1.65 from (0:inf);
+parameter real n_filter_3 = 1.65 from (0:inf);
+parameter real n_filter_4 = 1.65 from (0:inf);
 
-// latch node: rest at the clamp, the buffer's switching level, feedback strength
-parameter real a_clamp = 1.1 from (0:inf);
+// latch node: rest at the clamp, the level where regeneration starts, feedback strength
+parameter real a_clamp_1 = 1.1 from (0:inf);
+parameter real a_clamp_2 = 1.1 from (0:inf);
+parameter real a_clamp_3 = 1.1 from (0:inf);
+parameter real a_clamp_4 = 1.1 from (0:inf);
 parameter real v_clamp = 0.03 from (0:inf);
-parameter real a_switch = 0.51 from (0:inf);
+parameter real a_switch_1 = 0.51 from (0:inf);
+parameter real a_switch_2 = 0.51 from (0:inf);
+parameter real a_switch_3 = 0.51 from (0:inf);
+parameter real a_switch_4 = 0.51 from (0:inf);
 parameter real v_switch = 0.02 from (0:inf);
 parameter real latch_gain = 50 from (1:inf);
 parameter real tau_clear = 5e-9 from (0:inf);
@@ -136,7 +145,7 @@ parameter real i_pd = 13e-9 from [0:inf);
 parameter real c_vmon = 1.2e-12 from [0:inf);
 
 real vdd_v, half, pdl, clrl, tau_w, tau_h, wake, wake_bypass, hold, clear, armed, bypass;
-real nvt_sense, nvt_filter, code, diode, drain, sense, clamp, set;
+real nvt_sense, code, diode, drain, sense, clamp, set;
 
 analog begin
     vdd_v = V(vdd, vss);
@@ -144,7 +153,6 @@ analog begin
     pdl = `STEP((V(pd, vss) - half) / vlogic);
     clrl = `STEP((V(clr, vss) - half) / vlogic);
     nvt_sense = n_sense * $vt;
-    nvt_filter = n_filter * $vt;
 
     // timers charge towards 1 and cross 0.5 after t_wake and t_hold
     tau_w = t_wake / ln(2.0);
@@ -159,10 +167,14 @@ analog begin
     armed = 1.0 - pdl;
     bypass = armed * (clrl / tau_bypass + wake_bypass / tau_wake_bypass);
 
-    `STAGE(w1, f1, dvs1, a1, q0, trim1_0, trim1_1, trim1_2, trim1_3, k0_1, share_1, kf_1, rate_1, tau_g_1, dv_1, ikeep_1, irep_1, ca_1)
-    `STAGE(w2, f2, dvs2, a2, q1, trim2_0, trim2_1, trim2_2, trim2_3, k0_2, share_2, kf_2, rate_2, tau_g_2, dv_2, ikeep_2, irep_2, ca_2)
-    `STAGE(w3, f3, dvs3, a3, q2, trim3_0, trim3_1, trim3_2, trim3_3, k0_3, share_3, kf_3, rate_3, tau_g_3, dv_3, ikeep_3, irep_3, ca_3)
-    `STAGE(w4, f4, dvs4, a4, q3, trim4_0, trim4_1, trim4_2, trim4_3, k0_4, share_4, kf_4, rate_4, tau_g_4, dv_4, ikeep_4, irep_4, ca_4)
+    `STAGE(w1, f1, dvs1, a1, q0, trim1_0, trim1_1, trim1_2, trim1_3, k0_1, share_1, kf_1, rate_1, tau_g_1, dv_1, ikeep_1, irep_1, ca_1,
+        n_filter_1, a_clamp_1, a_switch_1)
+    `STAGE(w2, f2, dvs2, a2, q1, trim2_0, trim2_1, trim2_2, trim2_3, k0_2, share_2, kf_2, rate_2, tau_g_2, dv_2, ikeep_2, irep_2, ca_2,
+        n_filter_2, a_clamp_2, a_switch_2)
+    `STAGE(w3, f3, dvs3, a3, q2, trim3_0, trim3_1, trim3_2, trim3_3, k0_3, share_3, kf_3, rate_3, tau_g_3, dv_3, ikeep_3, irep_3, ca_3,
+        n_filter_3, a_clamp_3, a_switch_3)
+    `STAGE(w4, f4, dvs4, a4, q3, trim4_0, trim4_1, trim4_2, trim4_3, k0_4, share_4, kf_4, rate_4, tau_g_4, dv_4, ikeep_4, irep_4, ca_4,
+        n_filter_4, a_clamp_4, a_switch_4)
 
     I(rdy, vss) <+ (V(rdy, vss) - vdd_v * (1.0 - clear)) / rout;
 

@@ -47,6 +47,8 @@ T_PULSE = T_CLEAR + ARM
 # rose while CLR still held it low; such a trial runs again with the default tolerances.
 ARMED = T_PULSE - 2 * NS
 PULSE = RISE + TOP + FALL
+# pulse widths are taken between the middles of the 5 ns edges, so the standard pulse is 50 ns wide
+WIDTH = TOP + (RISE + FALL) / 2
 # negative excursions and steps are read late, because the filter's return leg can lift a gate long after the edge
 LATE_READ = 1000 * NS
 STEP = 5 * NS
@@ -66,7 +68,9 @@ WAKE_WINDOW = (200 * NS, 1000 * NS)
 # dynamic gmin stepping. That can fail in turn and hand over to true gmin stepping, which can end on a
 # state that is no solution and print no error (the bench reference's gate at VDD and IBIAS at 1.28 V,
 # at ss with 27 C and 1.8 V and codes 6, 7, 7, 7). RETRY_OPTIONS, spice3 gmin stepping in 20 steps,
-# found the solution there; it runs again only the trial that failed the check below.
+# found the solution there; it runs again only the trial that failed the check below. Where that
+# fails too (source stepping failed at ss with 27 C and 1.8 V and codes 7, 8, 8, 8, after a run of
+# trials whose last solution ngspice starts from), 3,000 Newton iterations from the same start solve it.
 # Going straight to gmin stepping (noopiter) saves about 500 iterations wherever Newton gives up, but
 # with device bypass it let the latches of three stages of tt sample 6 set as CLR fell, before any
 # pulse, in every trial; Newton first gives that sample plain thresholds, so noopiter is not used.
@@ -75,7 +79,8 @@ WAKE_WINDOW = (200 * NS, 1000 * NS)
 # clear-hold timers (the end of the wake interval by about 95 ns at tt), so a run that relies on
 # those edges goes back to the defaults.
 OPTIONS = ".option noinit klu itl1=500 bypass=1 trtol=15"
-RETRY_OPTIONS = ("gminsteps=20", "gminsteps=1")
+# each retry as the options that it sets and the options that undo them, tried in turn
+RETRY_OPTIONS = (("gminsteps=20", "gminsteps=1"), ("itl1=3000", "itl1=500"))
 TIMER_OPTIONS = ("bypass=0 trtol=7", "bypass=1 trtol=15")
 
 # main bias lines, each with one solution, that hold still at a trial's start
@@ -83,8 +88,8 @@ CHECKED = ("ibias", "ref_gate", "xdut.vbp", *(f"xdut.{line}{stage}" for line in 
            *(f"xdut.xbias.{line}" for line in ("vbi", "vbm", "vbn", "vbpd")))
 
 # No source moves in the first CHECK_TIME of a trial, so a bias line that moves more than CHECK_DRIFT
-# there shows an operating point that is no solution. The trial is then run once more with
-# RETRY_OPTIONS, and fails if that does not help.
+# there shows an operating point that is no solution. The trial then runs again with each of
+# RETRY_OPTIONS in turn, and fails if none of them helps.
 CHECK_TIME = 10 * NS
 CHECK_DRIFT = 0.01
 
@@ -250,17 +255,22 @@ class Trials:
         self.session.transient(STEP, stop, saved, largest)
         self.count += 1
         found = self._unsolved()
-        if found:
-            log(f"the operating point is no solution ({found}), so the trial runs again with {RETRY_OPTIONS[0]}")
+        for retry, undo in RETRY_OPTIONS if found else ():
+            log(f"the operating point is no solution ({found}), so the trial runs again with {retry}")
             self.retries += 1
-            self.session.command("option " + RETRY_OPTIONS[0])
+            self.session.command("option " + retry)
             try:
                 self.session.transient(STEP, stop, saved, largest)
+                found = self._unsolved()
+            except SpiceError as error:
+                found = f"ngspice failed: {error}"
             finally:
-                self.session.command("option " + RETRY_OPTIONS[1])
-            found = self._unsolved()
-            if found:
-                raise SpiceError(f"the operating point is no solution: {found}, also with {RETRY_OPTIONS[0]}")
+                self.session.command("option " + undo)
+            if not found:
+                break
+        if found:
+            raise SpiceError(f"the operating point is no solution: {found}, also with " +
+                             " and ".join(retry for retry, _ in RETRY_OPTIONS))
         times = self.session.vector("time")
         outputs = [self.session.vector(f"v({node})") for node in OUTPUTS]
         bits = [measure.read_bits([measure.value_at(times, values, read, f"v({node})") for node, values in zip(OUTPUTS, outputs)],
@@ -287,27 +297,28 @@ class Trials:
                           for node, values in ((node, self.session.vector(f"v({node})")) for node in CHECKED))
         return f"{node} moved by {drift * 1e3:.0f} mV in the first {CHECK_TIME / NS:.0f} ns" if drift > CHECK_DRIFT else ""
 
-    def excursion(self, amplitude, final=0.0, second=None):
-        """VMON breakpoints: rest, an edge at T_PULSE, a 50 ns pulse (45 ns flat top) or a level that stays, and an optional second pulse."""
+    def excursion(self, amplitude, final=0.0, second=None, width=WIDTH):
+        """VMON breakpoints: rest, an edge at T_PULSE, a pulse of the given width (50 ns has a 45 ns flat top) or a level that stays, and an optional second pulse."""
         rest = self.vmon
-        points = [(0.0, rest), (T_PULSE, rest), (T_PULSE + RISE, rest + amplitude), (T_PULSE + RISE + TOP, rest + amplitude),
-                  (T_PULSE + RISE + TOP + FALL, rest + final)]
+        top = flat_top(width)
+        points = [(0.0, rest), (T_PULSE, rest), (T_PULSE + RISE, rest + amplitude), (T_PULSE + RISE + top, rest + amplitude),
+                  (T_PULSE + RISE + top + FALL, rest + final)]
         if second:
             start, height = second
             points += [(start, rest + final), (start + RISE, rest + final + height), (start + RISE + TOP, rest + final + height),
                        (start + RISE + TOP + FALL, rest + final)]
         return points
 
-    def pulse(self, amplitude, codes):
-        read = T_PULSE + PULSE + (READ if amplitude > 0 else LATE_READ)
-        (bits,), _, _ = self.run(codes, self.excursion(amplitude), read + 5 * NS, [read], armed=ARMED)
+    def pulse(self, amplitude, codes, width=WIDTH):
+        read = T_PULSE + RISE + flat_top(width) + FALL + (READ if amplitude > 0 else LATE_READ)
+        (bits,), _, _ = self.run(codes, self.excursion(amplitude, width=width), read + 5 * NS, [read], armed=ARMED)
         if amplitude > 0:
             self.record.append(Trial(amplitude, tuple(codes), bits))
         return bits
 
-    def threshold(self, stage, codes, low, high, steps, extensions=0):
+    def threshold(self, stage, codes, low, high, steps, extensions=0, width=WIDTH):
         """The bisected threshold of one stage and the final bracket."""
-        return measure.bisect_threshold(lambda amplitude: bool(self.pulse(amplitude, codes)[stage]), low, high, steps,
+        return measure.bisect_threshold(lambda amplitude: bool(self.pulse(amplitude, codes, width)[stage]), low, high, steps,
                                         extensions)
 
     def thresholds(self, codes, bracket):
@@ -367,6 +378,14 @@ class Trials:
         vmon = [(0.0, start), (T_PULSE, start), (T_PULSE + duration, stop)]
         (bits,), times, waves = self.run(codes, vmon, read + 5 * NS, [read], PROBES, armed=ARMED)
         return bits, gate_share(times, waves, T_PULSE, read)
+
+
+def flat_top(width):
+    """The flat top of a pulse whose width is taken between the middles of its edges."""
+    top = width - (RISE + FALL) / 2
+    if not top > 0:
+        raise SetupError(f"a pulse {width / NS:g} ns wide between the middles of its edges has no flat top")
+    return top
 
 
 def gate_share(times, waves, start, stop):

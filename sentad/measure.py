@@ -266,3 +266,33 @@ def first_falls(times, values, level, starts, stop):
             raise MeasureError(f"no fall through {level:g} between {start:.4g} s and {end:.4g} s")
         found.append(inside[0])
     return found
+
+
+# pulse width
+
+def width_thresholds(sets_standard, sets_short, target, standard, short):
+    """Thresholds of the standard pulse and of a shorter one, with their final brackets.
+
+    standard holds the low and high shares of the target, the steps and the extensions of the first
+    bisection. The short pulse needs at least the standard pulse's amplitude, so its bracket (shares,
+    steps, extensions in the same form) starts from the low end of the standard pulse's final bracket.
+    """
+    target = _finite(target, "the target")
+    if target <= 0:
+        raise MeasureError("the target must be positive")
+    value, final = _bisect_inside(sets_standard, target, standard, "standard")
+    if final[0] <= 0:
+        raise MeasureError(f"the standard pulse's bracket ends at {final[0]:g} V, so no short bracket can start from it")
+    return (value, final), _bisect_inside(sets_short, final[0], short, "short")
+
+
+def _bisect_inside(sets, scale, bracket, what):
+    """A bisection over shares of scale that fails when the threshold lies at an end of all it may reach."""
+    low, high, steps, extensions = bracket
+    low, high = scale * _finite(low, f"the {what} bracket's low share"), scale * _finite(high, f"the {what} bracket's high share")
+    value, final = bisect_threshold(sets, low, high, steps, extensions)
+    reach = (low - extensions * (high - low), high + extensions * (high - low))
+    tolerance = 1e-9 * (high - low)
+    if final[0] <= reach[0] + tolerance or final[1] >= reach[1] - tolerance:
+        raise MeasureError(f"the {what} pulse's threshold lies at an end of its searched range, {reach[0]:.4f} to {reach[1]:.4f} V")
+    return value, final

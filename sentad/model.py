@@ -13,9 +13,8 @@ OSDI = ROOT / "build" / "models" / "sentad.osdi"
 MODULE = "sentad_model"
 STAGES = len(bench.TARGETS)
 
-# inner nodes of stage 1 that both the schematic and the flat extracted core carry
+# inner nodes of a stage that both the schematic and the flat extracted core carry
 STAGE_NODES = ("g", "f", "a", "b")
-PORT_NODES = {"vmon": "vmon", "vr": "xdut.vr1"}
 
 # The filter diode's slope factor is found by trying each of these and keeping the best fit,
 # because the rest of the fit is then linear.
@@ -54,17 +53,20 @@ class ModelError(SpiceError):
 
 # probes
 
-def stage_nodes(netlist):
-    """Names of the inner nodes of stage 1 in the view that the netlist holds, by role."""
+def stage_nodes(netlist, stage=1):
+    """Names of the inner nodes of one stage (1 to 4) in the view that the netlist holds, by role."""
+    if stage not in range(1, STAGES + 1):
+        raise bench.SetupError(f"the core has no stage {stage}")
     gate = bench.gate_probe(netlist)
-    prefix = gate[:-len("g")]
+    flat = gate.endswith("xs1_g")
+    prefix = gate[:-len("xs1_g")] + f"xs{stage}" + ("_" if flat else ".")
     words = set(Path(netlist).read_text(errors="replace").lower().split())
     nodes = {}
     for node in STAGE_NODES:
-        if prefix.endswith("_") and f"xs1_{node}" not in words:
-            raise bench.SetupError(f"the flat core in {netlist} has no node xs1_{node}")
+        if flat and f"xs{stage}_{node}" not in words:
+            raise bench.SetupError(f"the flat core in {netlist} has no node xs{stage}_{node}")
         nodes[node] = prefix + node
-    nodes.update(PORT_NODES)
+    nodes.update(vmon="vmon", vr=f"xdut.vr{stage}")
     return nodes
 
 
@@ -72,7 +74,7 @@ def stage_nodes(netlist):
 
 @dataclasses.dataclass
 class Record:
-    """Waveforms of one transistor pulse trial, with its amplitude, the pulse start and whether stage 1 set."""
+    """Waveforms of one stage in a transistor pulse trial, with its amplitude, the pulse start and whether the stage set."""
 
     amplitude: float
     start: float
@@ -267,7 +269,7 @@ def fit_latch(records, vdd, nvt, switch=None):
         flips = sorted((record.amplitude, record.regenerates(vdd)) for record in records if record.set)
         flips = [(amplitude, time) for amplitude, time in flips if time is not None]
         if not flips:
-            raise measure.MeasureError("no trial set stage 1, so the latch's switching level is unknown")
+            raise measure.MeasureError("no trial set the stage, so the latch's switching level is unknown")
         amplitude, time = flips[0]
         record = next(record for record in records if record.amplitude == amplitude)
         switch = record.at("a", time)
@@ -324,27 +326,48 @@ def thermal_voltage(temp):
     return 1.380649e-23 * (temp + 273.15) / 1.602176634e-19
 
 
-def stage_parameters(records, vdd, temp, keeper=500e-9):
-    """Model parameters of stage 1 measured on transistor trials, as the model names them.
+def stage_parameters(records, vdd, temp, stage=1, keeper=500e-9):
+    """Model parameters of one stage (1 to 4) measured on transistor trials, as the model names them.
 
     The latch fit gives the keeper current over the latch node capacitance only, so the keeper
-    current keeps its design value and the capacitance follows from it.
+    current keeps its design value and the capacitance follows from it. Stage 1 also gives the
+    parameters that the model's stages share.
     """
+    if stage not in range(1, STAGES + 1):
+        raise measure.MeasureError(f"the model has no stage {stage}")
     if not records:
-        raise measure.MeasureError("no trials to measure the model's parameters on")
+        raise measure.MeasureError(f"no trials to measure stage {stage}'s parameters on")
     thermal = thermal_voltage(temp)
     filter_node = fit_filter(records, thermal)
     gate = fit_gate(records, filter_node.kf, vdd)
     latch = fit_latch(records, vdd, SENSE_SLOPE * thermal)
     drops = [record.rest("vr") - record.rest("g") for record in records]
-    return {
-        "k0_1": gate.k0, "share_1": gate.share, "tau_g_1": gate.tau,
-        "kf_1": filter_node.kf, "rate_1": filter_node.rate, "n_filter": filter_node.nvt / thermal,
-        "dv_1": sum(drops) / len(drops),
-        "ikeep_1": keeper, "ca_1": keeper / latch.alpha, "irep_1": keeper,
-        "n_sense": SENSE_SLOPE, "a_clamp": latch.clamp, "a_switch": latch.switch,
-        "vr_rest": sum(record.rest("vr") for record in records) / len(records),
+    found = {
+        "k0": gate.k0, "share": gate.share, "tau_g": gate.tau,
+        "kf": filter_node.kf, "rate": filter_node.rate, "n_filter": filter_node.nvt / thermal,
+        "dv": sum(drops) / len(drops),
+        "ikeep": keeper, "ca": keeper / latch.alpha, "irep": keeper,
+        "a_clamp": latch.clamp, "a_switch": latch.switch,
     }
+    parameters = {f"{name}_{stage}": value for name, value in found.items()}
+    if stage == 1:
+        parameters.update(n_sense=SENSE_SLOPE, vr_rest=sum(record.rest("vr") for record in records) / len(records))
+    return parameters
+
+
+def agreement(model_thresholds, transistor_thresholds, model_short, transistor_short):
+    """The model's thresholds against the transistors' in percent, by figure name.
+
+    Thresholds are given by stage, 1 to 4, for the standard pulse, and the short ones are Q[0]'s for
+    the shorter pulse.
+    """
+    stages = list(range(1, STAGES + 1))
+    for what, values in (("model", model_thresholds), ("transistor", transistor_thresholds)):
+        if sorted(values) != stages:
+            raise measure.MeasureError(f"the {what} thresholds are given for stages {sorted(values)}, not 1 to {STAGES}")
+    figures = {f"thr{stage}_err_pct": measure.error_pct(model_thresholds[stage], transistor_thresholds[stage]) for stage in stages}
+    figures["thr1_25_err_pct"] = measure.error_pct(model_short, transistor_short)
+    return figures
 
 
 # the model in ngspice
@@ -397,19 +420,20 @@ class ModelTrials:
             self.session.command(f"alter @{source}[pwl] = [ {values} ]")
             self.sources[source] = points
 
-    def pulse(self, amplitude, codes):
-        """Bits after one 50 ns pulse, read as bench.Trials reads them."""
+    def pulse(self, amplitude, codes, width=bench.WIDTH):
+        """Bits after one pulse of the given width between the middles of its edges, read as bench.Trials reads them."""
         for stage, code in enumerate(codes):
             for bit in range(4):
                 level = self.vdd * ((code >> bit) & 1)
                 self._set(f"vtrim{stage + 1}_{bit}", ((0.0, level), (1.0, level)))
         start = bench.T_PULSE
+        top = bench.flat_top(width)
         vmon = ((0.0, self.vmon), (start, self.vmon), (start + RISE, self.vmon + amplitude),
-                (start + RISE + TOP, self.vmon + amplitude), (start + RISE + TOP + FALL, self.vmon))
+                (start + RISE + top, self.vmon + amplitude), (start + RISE + top + FALL, self.vmon))
         clear = ((0.0, self.vdd), (bench.T_CLEAR, self.vdd), (bench.T_CLEAR + 1 * NS, 0.0))
         self._set("vvmon", vmon)
         self._set("vclr", clear)
-        read = start + RISE + TOP + FALL + (READ if amplitude > 0 else bench.LATE_READ)
+        read = start + RISE + top + FALL + (READ if amplitude > 0 else bench.LATE_READ)
         self.session.transient(bench.STEP, read + 5 * NS, [f"v({node})" for node in bench.OUTPUTS], bench.MAX_STEP)
         self.count += 1
         times = self.session.vector("time")
@@ -419,12 +443,12 @@ class ModelTrials:
         return measure.read_bits([measure.value_at(times, self.session.vector(f"v({node})"), read, node) for node in bench.OUTPUTS],
                                  self.vdd)
 
-    def threshold(self, stage, codes, target, bracket=MODEL_BRACKET):
+    def threshold(self, stage, codes, target, bracket=MODEL_BRACKET, width=bench.WIDTH):
         """The bisected threshold of one stage; a threshold at an end of the searched range is an error."""
         low_share, high_share, steps, extensions = bracket
         low, high = target * low_share, target * high_share
-        value, final = measure.bisect_threshold(lambda amplitude: bool(self.pulse(amplitude, codes)[stage]), low, high, steps,
-                                                extensions)
+        value, final = measure.bisect_threshold(lambda amplitude: bool(self.pulse(amplitude, codes, width)[stage]), low, high,
+                                                steps, extensions)
         reach = (max(low - extensions * (high - low), 0.0), high + extensions * (high - low))
         if final[0] <= reach[0] or final[1] >= reach[1]:
             raise measure.MeasureError(f"the model's threshold of stage {stage + 1} lies outside {reach[0]:.3f} to {reach[1]:.3f} V")

@@ -17,10 +17,16 @@ COLUMNS = ("row", "where", "value", "unit", "netlist")
 # rows that hold the trim bench's thrN_err_pct at each corner, supply and temperature
 TRIMMED_ROWS = tuple(f"thr{stage}_trimmed" for stage in range(1, STAGES + 1))
 MONOTONIC_ROW = "code_monotonic"
+# rows of the width bench, whose run at WIDTH_CORNER prints the transistors' thresholds at each width
+WIDTH_ROWS = ("width_thr1", "width_thr4")
+WIDTH_CORNER = "tt"
+WIDTH_STAGES = (0, 3)
+WIDTHS_NS = (25, 50)
 
 CODE_LINE = re.compile(r"^(\d+\.\d+) V: ([01]{4})$")
 CODE_LIKE = re.compile(r"^[-+]?[\d.]+ V:")
 WHERE = re.compile(r"^(\S+) temp=(\S+) vdd=(\S+)$")
+FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 SIZE = (6.0, 4.0)
 DPI = 100
@@ -115,6 +121,38 @@ def monotonic_runs(folder, rows):
     return runs
 
 
+def printed_figures(lines, source="the log"):
+    """Figures that a command bench printed as 'name = number'; a name printed twice with two values is an error."""
+    figures = {}
+    for number, line in enumerate(lines, start=1):
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            continue
+        name = match.group(1)
+        value = _number(match.group(2), f"{name} on line {number} of {source}")
+        if figures.get(name, value) != value:
+            raise PlotError(f"{source} prints {name} as {figures[name]:g} and as {value:g}")
+        figures[name] = value
+    return figures
+
+
+def transistor_widths(folder, rows, corner=WIDTH_CORNER):
+    """The transistors' thresholds against pulse width from the width bench at one corner, {stage: [(width in ns, threshold)]}, and the netlists."""
+    netlists = sorted({row["netlist"] for row in rows if row["row"] in WIDTH_ROWS and row["where"] == corner})
+    if not netlists:
+        raise PlotError(f"the values of {folder} hold no {' or '.join(WIDTH_ROWS)} row at {corner}")
+    log = Path(folder) / "width" / corner / "command.log"
+    figures = printed_figures(_read(log).splitlines(), str(log))
+    points = {}
+    for stage in WIDTH_STAGES:
+        for width in WIDTHS_NS:
+            name = f"thr{stage + 1}_{width}_v"
+            if name not in figures:
+                raise PlotError(f"{log} prints no {name}")
+            points.setdefault(stage, []).append((float(width), figures[name]))
+    return points, netlists
+
+
 def level(code):
     """Set bits of a code text."""
     return code.count("1")
@@ -149,23 +187,33 @@ def read_table(path):
     return rows[0], rows[1:]
 
 
-def trim_curves(path):
-    """Thresholds in V at each code, {stage: [(code, threshold)]}, from the trim-curve record."""
+def _record_curves(path, first, what):
+    """Thresholds in V against the first column of a record's table, {stage: [(x, threshold)]}."""
     header, rows = read_table(path)
     columns = [f"Q[{stage}] (V)" for stage in range(STAGES)]
-    if header[0] != "Code" or header[1:] != columns:
-        raise PlotError(f"{path} has the columns {header}, not Code and {', '.join(columns)}")
+    if header[0] != first or header[1:] != columns:
+        raise PlotError(f"{path} has the columns {header}, not {first} and {', '.join(columns)}")
     curves = {stage: [] for stage in range(STAGES)}
     for cells in rows:
-        code = _number(cells[0], f"a code in {path}")
+        x = _number(cells[0], f"{what} in {path}")
         for stage, cell in enumerate(cells[1:]):
             # thresholds past the searched range and failed cells have no point
             if cell.split()[:1] in (["above"], ["below"], ["failed"]):
                 continue
-            curves[stage].append((code, _number(cell, f"the threshold of Q[{stage}] at code {cells[0]} in {path}")))
+            curves[stage].append((x, _number(cell, f"the threshold of Q[{stage}] at {what} {cells[0]} in {path}")))
     if not any(curves.values()):
         raise PlotError(f"{path} holds no threshold")
     return curves
+
+
+def trim_curves(path):
+    """Thresholds in V at each code, {stage: [(code, threshold)]}, from the trim-curve record."""
+    return _record_curves(path, "Code", "code")
+
+
+def width_curves(path):
+    """Thresholds in V against pulse width in ns, {stage: [(width, threshold)]}, from the pulse-width record."""
+    return _record_curves(path, "Width (ns)", "width")
 
 
 # drawing
@@ -265,21 +313,54 @@ def plot_trim(record, output):
     _save(pyplot, figure, output, record)
 
 
+def plot_width(folder, output, record):
+    curves = width_curves(record)
+    points, netlists = transistor_widths(folder, read_values(Path(folder) / "values.csv"))
+    pyplot = _figure()
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    for stage, curve in curves.items():
+        if curve:
+            axes.plot(*zip(*curve), marker="o", markersize=3, color=f"C{stage}", label=f"Q[{stage}] model")
+        if stage in points:
+            axes.plot(*zip(*points[stage]), "s", markersize=6, markerfacecolor="none", color=f"C{stage}",
+                      label=f"Q[{stage}] transistors")
+    axes.set_xscale("log")
+    widths = sorted({width for curve in curves.values() for width, _ in curve})
+    axes.set_xticks(widths, [f"{width:g}" for width in widths])
+    axes.minorticks_off()
+    axes.set_xlabel("pulse width between the middles of the 5 ns edges (ns)")
+    axes.set_ylabel("threshold (V)")
+    corner = Path(record).stem.removeprefix("pulse_width").strip("_")
+    model = f"model with {corner} parameters" if corner else "model"
+    axes.set_title(f"Threshold against pulse width at code 8\nlines: {model}, squares: {_netlist_words(netlists)} at "
+                   f"{WIDTH_CORNER}", fontsize=8)
+    handles, labels = axes.get_legend_handles_labels()
+    figure.legend(handles, labels, fontsize=7, loc="lower center", ncol=STAGES)
+    figure.tight_layout(rect=(0, 0.1, 1, 1))
+    _save(pyplot, figure, output, f"{record}, {folder}")
+
+
 def _corner_order(corner):
     return (CORNERS.index(corner) if corner in CORNERS else len(CORNERS), corner)
 
 
-PLOTS = {"codes": plot_codes, "temperature": plot_temperature, "trim": plot_trim}
+PLOTS = {"codes": plot_codes, "temperature": plot_temperature, "trim": plot_trim, "width": plot_width}
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m sentad.plots")
     parser.add_argument("plot", choices=sorted(PLOTS))
-    parser.add_argument("source", help="signoff's spec folder (codes, temperature) or the trim-curve record (trim)")
+    parser.add_argument("source", help="signoff's spec folder (codes, temperature, width) or the trim-curve record (trim)")
     parser.add_argument("output", help="PNG file")
+    parser.add_argument("--record", help="the pulse-width record (width)")
     options = parser.parse_args(arguments)
+    if (options.plot == "width") != bool(options.record):
+        parser.error("--record goes with the width plot, which needs it")
     try:
-        PLOTS[options.plot](options.source, options.output)
+        if options.plot == "width":
+            plot_width(options.source, options.output, options.record)
+        else:
+            PLOTS[options.plot](options.source, options.output)
     except PlotError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

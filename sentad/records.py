@@ -28,7 +28,7 @@ BURST_NEGATIVE = -0.5
 # the breakpoints of its source bring the steps down again at every edge.
 BURST_STEP = 1000 * NS
 
-PARAMETER_LINE = re.compile(r"^stage \d+ parameters: (.+)$")
+PARAMETER_LINE = re.compile(r"^stage (\d+) parameters: (.+)$")
 PARAMETER = re.compile(r"^([a-z][a-z0-9_]*) (\S+)$")
 HEADER_VALUE = re.compile(r"^\.(temp|param (vdd|vmon)=)\s*(\S+)\s*$", re.IGNORECASE)
 FAILURES = (SpiceError, measure.MeasureError, model.ModelError)
@@ -59,19 +59,26 @@ def _finite(text, what):
 
 
 def read_parameters(lines, source="the log"):
-    """Model parameters from the model bench's 'stage N parameters: name value, ...' lines."""
-    parameters = {}
+    """Model parameters from the model bench's 'stage N parameters: name value, ...' lines, one for every stage."""
+    parameters, stages = {}, []
     for line in lines:
         match = PARAMETER_LINE.match(line.strip())
         if not match:
             continue
-        for pair in match.group(1).split(","):
+        stage = int(match.group(1))
+        if stage in stages:
+            raise RecordError(f"{source} gives the parameters of stage {stage} twice")
+        stages.append(stage)
+        for pair in match.group(2).split(","):
             found = PARAMETER.match(pair.strip())
             if not found:
                 raise RecordError(f"{source} gives the parameter {pair.strip()!r}, not a name and a number")
             parameters[found.group(1)] = _finite(found.group(2), f"{found.group(1)} in {source}")
     if not parameters:
         raise RecordError(f"{source} holds no model parameters")
+    missing = [str(stage) for stage in range(1, model.STAGES + 1) if stage not in stages]
+    if missing:
+        raise RecordError(f"{source} gives no parameters of stage {', '.join(missing)}")
     return parameters
 
 
@@ -368,16 +375,30 @@ RECORDS = {
 }
 
 
+def taken_parameters(parameters):
+    """Sentences that give the measured parameters, those of each stage first and then those that the stages share."""
+    sentences, shared = [], dict(parameters)
+    for stage in range(1, model.STAGES + 1):
+        suffix = f"_{stage}"
+        own = {key[:-len(suffix)]: shared.pop(key) for key in sorted(parameters) if key.endswith(suffix)}
+        if own:
+            sentences.append(f"Stage {stage} takes " + ", ".join(f"{key} {value:.4g}" for key, value in own.items()) + ".")
+    if shared:
+        sentences.append("Every stage takes " + ", ".join(f"{key} {value:.4g}" for key, value in sorted(shared.items())) + ".")
+    return " ".join(sentences)
+
+
 def markdown(name, corner, header, record, seconds):
     title, _, about = RECORDS[name]
-    taken = ", ".join(f"{key} {value:.4g}" for key, value in sorted(corner.parameters.items()))
     lines = [f"# {title}", "",
              f"{about} The figures come from the Verilog-A model (module {model.MODULE}), not from transistors. "
              f"The model runs at {corner.temp:g} C with VDD at {corner.vdd:g} V and VMON resting at {corner.vmon:g} V, "
-             f"the conditions of the {corner.name} run of the model bench, whose measured parameters it takes "
-             f"({taken}). Every other parameter keeps the model's default. VMON is driven through 50 ohm, every trial "
-             f"starts from the operating point with CLR asserted, and the code is read 150 ns after the last pulse "
-             f"(1 us after a negative one). "
+             f"the conditions of the {corner.name} run of the model bench, and takes the parameters that this run "
+             f"measured on the transistors of every stage. {taken_parameters(corner.parameters)} Parameters that the bench "
+             f"does not measure, such as the timers, the trim law's fixed part and the latch's feedback strength, keep "
+             f"the model's defaults. VMON is driven through 50 ohm, every trial "
+             f"starts from the operating point with CLR asserted, and the code is read {READ / NS:g} ns after the last "
+             f"pulse ({bench.LATE_READ / NS:g} ns after a negative one). "
              f"Thresholds are bisected to 0.05% of each stage's target.", "",
              f"Written by {GENERATOR} (make records) in {seconds:.0f} CPU-s.", "",
              "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]

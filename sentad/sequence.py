@@ -11,7 +11,8 @@ ARM = 200 * NS
 RISE = 5 * NS
 TOP = 45 * NS
 FALL = 5 * NS
-READ = 150 * NS
+# the latch settles within about 40 ns of a pulse's end at every corner, so codes are read 60 ns after it
+READ = 60 * NS
 POWER_DOWN = 2000 * NS
 WAKE_READ = 1000 * NS
 EDGE = 1 * NS

@@ -131,9 +131,9 @@ def test_gate_probe_needs_the_netlist(tmp_path):
 class RecordingSession:
     """high nodes rise at the excursion; early nodes are high from the start, for as many runs as listed."""
 
-    def __init__(self, high=(), moving=(), early=()):
+    def __init__(self, high=(), moving=(), early=(), failing=0):
         self.commands, self.high, self.times = [], set(high), [index * NS for index in range(500)]
-        self.moving, self.early = list(moving), list(early)
+        self.moving, self.early, self.failing = list(moving), list(early), failing
 
     def load(self, path):
         self.deck = path.read_text()
@@ -144,6 +144,9 @@ class RecordingSession:
 
     def transient(self, step, stop, saved, largest=None):
         self.saved = saved
+        if self.failing and self.commands and self.commands[-1].startswith("option gminsteps=20"):
+            self.failing -= 1
+            raise SpiceError("ngspice failed on 'tran': source stepping failed")
 
     def vector(self, name):
         if name == "time":
@@ -190,7 +193,7 @@ def test_an_operating_point_that_moves_runs_its_trial_again_with_the_retry_optio
     trials = trials_on(tmp_path, session)
     assert trials.pulse(0.8, [8] * 4) == (0, 0, 0, 1)
     assert "v(xdut.xbias.vbn)" in session.saved and "v(ref_gate)" in session.saved
-    retry, restore = (f"option {options}" for options in bench.RETRY_OPTIONS)
+    (retry, restore), (patient, impatient) = ((f"option {set_}", f"option {undo}") for set_, undo in bench.RETRY_OPTIONS)
     assert session.commands[-2:] == [retry, restore]
     assert trials.count == 1 and trials.retries == 1 and len(trials.record) == 1
 
@@ -198,10 +201,24 @@ def test_an_operating_point_that_moves_runs_its_trial_again_with_the_retry_optio
     trials.pulse(0.8, [8] * 4)
     assert session.commands.count(retry) == 1 and trials.count == 2
 
+    # a retry that still moves goes on to the next options
     session.moving = ["v(xdut.vb2)", "v(xdut.vb2)"]
-    with pytest.raises(SpiceError, match="no solution: xdut.vb2 moved by 1230 mV in the first 10 ns, also with gminsteps=20"):
+    trials.pulse(0.8, [8] * 4)
+    assert session.commands[-4:] == [retry, restore, patient, impatient] and trials.retries == 3
+
+    session.moving = ["v(xdut.vb2)"] * 3
+    with pytest.raises(SpiceError, match="no solution: xdut.vb2 moved by 1230 mV in the first 10 ns, also with gminsteps=20 and itl1=3000"):
         trials.pulse(0.8, [8] * 4)
-    assert session.commands.count(retry) == 2 and session.commands[-1] == restore
+    assert session.commands.count(patient) == 2 and session.commands[-1] == impatient
+
+
+def test_a_retry_that_ngspice_refuses_goes_on_to_the_next_options(tmp_path):
+    session = RecordingSession(high=["v(q0)"], moving=["v(ref_gate)"], failing=1)
+    trials = trials_on(tmp_path, session)
+    assert trials.pulse(0.3, [8] * 4) == (1, 0, 0, 0)
+    assert [command for command in session.commands if command.startswith("option")] == [
+        f"option {options}" for pair in bench.RETRY_OPTIONS for options in pair]
+    assert trials.retries == 2
 
 
 def test_an_operating_point_that_holds_still_needs_no_retry(tmp_path):

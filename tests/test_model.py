@@ -55,7 +55,7 @@ def synthetic(amplitude, circuit=CIRCUIT, step=0.05 * NS, every=10):
             node = min(node, circuit["clamp"])
             latched = node < circuit["switch"]
         else:
-            node = max(node - 1e9 * step, 0.0)
+            node = max(node - 1e8 * step, 0.0)
     return model.Record(amplitude, START, latched, times, waves)
 
 
@@ -115,6 +115,84 @@ def test_stage_parameters_carry_the_measured_drop(records):
     assert found["irep_1"] == found["ikeep_1"]
 
 
+# later stages, each with values of its own
+LATER = {
+    2: (dict(CIRCUIT, k0=0.60, share=0.15, kf=0.63, rate=0.31e6, n_filter=1.65, tau=225 * NS, alpha=10.5e6, switch=0.58),
+        (0.31, 0.36)),
+    3: (dict(CIRCUIT, k0=0.41, share=0.18, kf=0.40, rate=0.36e6, n_filter=1.6, tau=260 * NS, alpha=11e6, switch=0.6,
+             dv=0.14, vr=0.7, clamp=1.08), (0.49, 0.55)),
+    4: (dict(CIRCUIT, k0=0.27, share=0.18, kf=0.41, rate=0.32e6, n_filter=1.55, tau=265 * NS, alpha=12e6, switch=0.62,
+             dv=0.124, clamp=1.03), (0.66, 0.72)),
+}
+
+
+@pytest.mark.parametrize("stage", sorted(LATER))
+def test_later_stages_are_fitted_under_their_own_names(stage):
+    circuit, (below, above) = LATER[stage]
+    trials = [synthetic(below, circuit), synthetic(above, circuit), synthetic(-0.15, circuit)]
+    assert [trial.set for trial in trials] == [False, True, False]
+    found = model.stage_parameters(trials, VDD, 27.0, stage)
+    assert found[f"k0_{stage}"] == pytest.approx(circuit["k0"], rel=0.01)
+    assert found[f"share_{stage}"] == pytest.approx(circuit["share"], rel=0.15)
+    assert found[f"tau_g_{stage}"] == pytest.approx(circuit["tau"], rel=0.05)
+    assert found[f"kf_{stage}"] == pytest.approx(circuit["kf"], rel=0.03)
+    assert found[f"rate_{stage}"] == pytest.approx(circuit["rate"], rel=0.05)
+    assert found[f"n_filter_{stage}"] == pytest.approx(circuit["n_filter"], abs=0.1)
+    assert found[f"dv_{stage}"] == pytest.approx(circuit["dv"], abs=1e-6)
+    assert found[f"ikeep_{stage}"] / found[f"ca_{stage}"] == pytest.approx(circuit["alpha"], rel=0.05)
+    assert found[f"a_clamp_{stage}"] == pytest.approx(circuit["clamp"], abs=1e-6)
+    assert found[f"a_switch_{stage}"] == pytest.approx(circuit["switch"], abs=0.03)
+    # the shared parameters come from stage 1 alone
+    assert all(name.endswith(f"_{stage}") for name in found)
+
+
+def test_stage_1_also_gives_the_shared_parameters(records):
+    found = model.stage_parameters(records, VDD, 27.0, 1)
+    assert found["n_sense"] == model.SENSE_SLOPE and found["vr_rest"] == pytest.approx(CIRCUIT["vr"])
+    assert {name for name in found if not name.endswith("_1")} == {"n_sense", "vr_rest"}
+
+
+@pytest.mark.parametrize("stage", [0, 5])
+def test_stage_parameters_refuse_a_stage_that_the_model_lacks(records, stage):
+    with pytest.raises(measure.MeasureError, match=f"no stage {stage}"):
+        model.stage_parameters(records, VDD, 27.0, stage)
+
+
+# agreement with the transistors
+
+def test_agreement_figures_by_stage():
+    transistors = {1: 0.20, 2: 0.32, 3: 0.50, 4: 0.80}
+    own = {1: 0.21, 2: 0.304, 3: 0.55, 4: 0.80}
+    figures = model.agreement(own, transistors, 0.22, 0.25)
+    assert list(figures) == ["thr1_err_pct", "thr2_err_pct", "thr3_err_pct", "thr4_err_pct", "thr1_25_err_pct"]
+    assert figures["thr1_err_pct"] == pytest.approx(5.0)
+    assert figures["thr2_err_pct"] == pytest.approx(-5.0)
+    assert figures["thr3_err_pct"] == pytest.approx(10.0)
+    assert figures["thr4_err_pct"] == pytest.approx(0.0)
+    assert figures["thr1_25_err_pct"] == pytest.approx(-12.0)
+    # the transistors are the reference, so swapping the two sides gives another figure
+    swapped = model.agreement(transistors, own, 0.25, 0.22)
+    assert swapped["thr3_err_pct"] == pytest.approx(-100 / 11)
+    assert swapped["thr1_25_err_pct"] == pytest.approx(300 / 22)
+
+
+@pytest.mark.parametrize("own, transistors, reason", [
+    ({1: 0.2, 2: 0.3, 3: 0.5}, {1: 0.2, 2: 0.3, 3: 0.5, 4: 0.8}, "model thresholds are given for stages \\[1, 2, 3\\]"),
+    ({1: 0.2, 2: 0.3, 3: 0.5, 4: 0.8}, {0: 0.2, 1: 0.3, 2: 0.5, 3: 0.8}, "transistor thresholds"),
+    ({1: 0.2, 2: 0.3, 3: 0.5, 4: math.nan}, {1: 0.2, 2: 0.3, 3: 0.5, 4: 0.8}, "not a finite number"),
+    ({1: 0.2, 2: 0.3, 3: 0.5, 4: 0.8}, {1: 0.2, 2: 0.3, 3: 0.0, 4: 0.8}, "target of zero"),
+])
+def test_agreement_refuses_missing_or_garbled_thresholds(own, transistors, reason):
+    with pytest.raises(measure.MeasureError, match=reason):
+        model.agreement(own, transistors, 0.22, 0.25)
+
+
+def test_agreement_refuses_a_missing_short_pulse_threshold():
+    values = {1: 0.2, 2: 0.3, 3: 0.5, 4: 0.8}
+    with pytest.raises(measure.MeasureError, match="not a finite number"):
+        model.agreement(values, values, None, 0.25)
+
+
 # bad input
 
 def test_record_refuses_a_missing_waveform():
@@ -172,6 +250,35 @@ def test_stage_nodes_in_the_flat_core(tmp_path):
     assert nodes["vr"] == "xdut.vr1"
 
 
+FLAT = (".subckt sentad_core vmon q0 vr1 vb1 vss\n"
+        "x1 xs1_g vmon c\nx2 xs1_a xs1_g vss vss n\nx3 xs1_b xs1_a vss vss n\nx4 xs1_f xs1_f vss vss n\n"
+        "x5 xs3_g vmon c\nx6 xs3_a xs3_g vss vss n\nx7 xs3_b xs3_a vss vss n\nx8 xs3_f xs3_f vss vss n\n.ends\n")
+
+HIERARCHICAL = (".subckt core_stage vmon q vr vb vss\nxcc g vmon c\nxmn a g vss vss n\n.ends\n"
+                ".subckt sentad_core vmon q0 q1 q2 q3 vr1 vr2 vr3 vr4 vss\n"
+                + "".join(f"xs{stage} vmon q{stage - 1} vr{stage} vss core_stage\n" for stage in range(1, 5)) + ".ends\n")
+
+
+def test_stage_nodes_of_a_later_stage_in_either_view(tmp_path):
+    flat, hierarchical = tmp_path / "flat.spice", tmp_path / "schematic.spice"
+    flat.write_text(FLAT)
+    hierarchical.write_text(HIERARCHICAL)
+    nodes = model.stage_nodes(flat, 3)
+    assert nodes == {"g": "xdut.xcore.xs3_g", "f": "xdut.xcore.xs3_f", "a": "xdut.xcore.xs3_a", "b": "xdut.xcore.xs3_b",
+                     "vmon": "vmon", "vr": "xdut.vr3"}
+    nodes = model.stage_nodes(hierarchical, 4)
+    assert nodes["g"] == "xdut.xcore.xs4.g" and nodes["b"] == "xdut.xcore.xs4.b" and nodes["vr"] == "xdut.vr4"
+
+
+def test_stage_nodes_refuse_a_stage_that_the_flat_core_lacks(tmp_path):
+    netlist = tmp_path / "flat.spice"
+    netlist.write_text(FLAT)
+    with pytest.raises(bench.SetupError, match="xs2_g"):
+        model.stage_nodes(netlist, 2)
+    with pytest.raises(bench.SetupError, match="no stage 5"):
+        model.stage_nodes(netlist, 5)
+
+
 def test_stage_nodes_refuse_a_flat_core_without_the_latch_node(tmp_path):
     netlist = tmp_path / "flat.spice"
     netlist.write_text(".subckt sentad_core vmon q0 vr1 vb1 vss\nx1 xs1_g vmon c\nx4 xs1_f xs1_f vss vss n\n.ends\n")
@@ -227,6 +334,30 @@ def test_threshold_follows_the_trim_law(session):
     for code in (0, 15):
         expected = (bench.TRIM_OFFSET + code) / (bench.TRIM_OFFSET + bench.MID_CODE)
         assert found[code] / found[8] == pytest.approx(expected, rel=0.1)
+
+
+def test_shorter_pulse_needs_more_amplitude(session):
+    pulses = trials(session)
+    standard = pulses.threshold(0, [8] * 4, 0.2)
+    short = pulses.threshold(0, [8] * 4, 0.2, width=25 * NS)
+    assert pulses.threshold(0, [8] * 4, 0.2, width=bench.WIDTH) == standard
+    # the latch needs about the same charge from the sense NMOS in half the time
+    assert 1.01 < short / standard < 1.5
+    with pytest.raises(bench.SetupError, match="no flat top"):
+        pulses.pulse(0.3, [8] * 4, width=4 * NS)
+
+
+def test_latch_parameters_act_on_their_own_stage(session):
+    plain = trials(session)
+    base = [plain.threshold(stage, [8] * 4, bench.TARGETS[stage]) for stage in range(4)]
+    changed = trials(session, {"a_switch_2": 0.9, "n_filter_3": 3.0, "k0_4": 0.127})
+    found = [changed.threshold(stage, [8] * 4, bench.TARGETS[stage]) for stage in range(4)]
+    # the stages share only the time steps
+    assert found[0] == pytest.approx(base[0], rel=0.002)
+    # a switching level nearer the clamp needs less charge from the sense NMOS
+    assert found[1] < 0.98 * base[1]
+    assert found[2] != base[2]
+    assert found[3] == pytest.approx(2 * base[3], rel=0.05)
 
 
 def test_default_model_reads_the_thermometer_code(session):

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from sentad import plots
@@ -174,3 +176,85 @@ def test_trim_record_without_a_table_fails(tmp_path):
     path.write_text("# Trim curves\n\nThe run failed.\n")
     with pytest.raises(plots.PlotError, match="no table"):
         plots.trim_curves(path)
+
+
+# threshold against pulse width
+
+CASES = Path(__file__).resolve().parent / "cases"
+WIDTH_VALUES = """\
+row,where,value,unit,netlist
+width_thr1,tt,10.5189,%,schematic
+width_thr4,tt,12.3155,%,schematic
+width_thr1,ff_hot,4.2,%,schematic
+"""
+
+
+def width_folder(tmp_path, values=WIDTH_VALUES, log=None):
+    (tmp_path / "values.csv").write_text(values)
+    (tmp_path / "width" / "tt").mkdir(parents=True)
+    text = (CASES / "plots_width_tt.log").read_text() if log is None else log
+    (tmp_path / "width" / "tt" / "command.log").write_text(text)
+    return tmp_path
+
+
+def test_width_curves_from_the_record():
+    curves = plots.width_curves(CASES / "plots_pulse_width_tt.md")
+    assert curves[0] == [(10.0, 0.2709), (25.0, 0.231), (50.0, 0.2192), (200.0, 0.217)]
+    # failed cells and thresholds past the searched range have no point
+    assert [width for width, _ in curves[1]] == [10.0, 25.0, 200.0]
+    assert [width for width, _ in curves[2]] == [25.0, 50.0, 200.0]
+
+
+def test_width_record_needs_its_own_columns(tmp_path):
+    path = tmp_path / "pulse_width.md"
+    path.write_text((CASES / "plots_pulse_width_tt.md").read_text().replace("Width (ns)", "Code"))
+    with pytest.raises(plots.PlotError, match="not Width \\(ns\\)"):
+        plots.width_curves(path)
+    with pytest.raises(plots.PlotError, match="not a number"):
+        path.write_text((CASES / "plots_pulse_width_tt.md").read_text().replace("| 25 |", "| 25 ns |"))
+        plots.width_curves(path)
+
+
+def test_transistor_widths_from_the_width_run_at_tt(tmp_path):
+    folder = width_folder(tmp_path)
+    points, netlists = plots.transistor_widths(folder, plots.read_values(folder / "values.csv"))
+    assert points == {0: [(25.0, 0.228809), (50.0, 0.207031)], 3: [(25.0, 0.796738), (50.0, 0.709375)]}
+    assert netlists == ["schematic"]
+
+
+def test_transistor_widths_need_a_width_row_at_tt(tmp_path):
+    folder = width_folder(tmp_path, WIDTH_VALUES.replace("width_thr1,tt", "width_thr1,ss_cold").replace("width_thr4,tt", "other,tt"))
+    with pytest.raises(plots.PlotError, match="no width_thr1 or width_thr4 row at tt"):
+        plots.transistor_widths(folder, plots.read_values(folder / "values.csv"))
+
+
+def test_transistor_widths_without_the_log_fail(tmp_path):
+    folder = width_folder(tmp_path)
+    (folder / "width" / "tt" / "command.log").unlink()
+    with pytest.raises(plots.PlotError, match="cannot read .*width/tt/command.log"):
+        plots.transistor_widths(folder, plots.read_values(folder / "values.csv"))
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("thr4_25_v = 0.796738\n", "", "prints no thr4_25_v"),
+    ("thr1_50_v = 0.207031", "thr1_50_v = 0.2O7031", "not a number"),
+    ("thr1_25_v = 0.228809", "thr1_25_v = inf", "not a finite number"),
+    ("22 trials", "thr1_25_v = 0.25", "prints thr1_25_v as 0.228809 and as 0.25"),
+])
+def test_garbled_width_log_fails(tmp_path, old, new, reason):
+    text = (CASES / "plots_width_tt.log").read_text()
+    assert old in text
+    folder = width_folder(tmp_path, log=text.replace(old, new))
+    with pytest.raises(plots.PlotError, match=reason):
+        plots.transistor_widths(folder, plots.read_values(folder / "values.csv"))
+
+
+def test_printed_figures_keep_repeats_of_one_value():
+    assert plots.printed_figures(["a_v = 1.5", "note: 3 = 3", "a_v = 1.5", "b = -2e-3"]) == {"a_v": 1.5, "b": -0.002}
+
+
+@pytest.mark.parametrize("arguments", [["width", "spec", "out.png"], ["trim", "record.md", "out.png", "--record", "r.md"]])
+def test_width_plot_and_its_record_go_together(arguments, capsys):
+    with pytest.raises(SystemExit) as stop:
+        plots.main(arguments)
+    assert stop.value.code == 2 and "--record" in capsys.readouterr().err

@@ -1,12 +1,16 @@
 import pytest
 
 from sentad import bench, measure, records
-from sentad.sequence import NS
+from sentad.sequence import NS, READ
 
 LOG = """\
 +0.2000 V: 0001
 transistor threshold 0.2156 V, bracket 0.2125 to 0.2188 V
 stage 1 parameters: k0_1 0.8123, share_1 0.05812, tau_g_1 2.69e-07, n_sense 1.5
+stage 2 parameters: k0_2 0.6031, share_2 0.1549, tau_g_2 2.25e-07
+stage 3 parameters: k0_3 0.4069, share_3 0.1797, tau_g_3 2.4e-07
+stage 4 parameters: k0_4 0.2673, share_4 0.1823, tau_g_4 2.65e-07
+stage 1 parameters at 27 C and 1.8 V: k0_1 0.9, share_1 0.05, tau_g_1 3e-07, n_sense 1.5
 model threshold 0.2174 V in 14 trials, 8 transistor trials
 thr1_err_pct = 0.8
 """
@@ -29,7 +33,11 @@ def run_folder(tmp_path, log=LOG, header=HEADER):
 
 def test_parameters_and_conditions_of_a_model_run(tmp_path):
     corner = records.read_corner(run_folder(tmp_path))
-    assert corner.parameters == {"k0_1": 0.8123, "share_1": 0.05812, "tau_g_1": 2.69e-07, "n_sense": 1.5}
+    # the parameters measured at 27 C and 1.8 V are not the corner's
+    assert corner.parameters["k0_1"] == 0.8123 and corner.parameters["tau_g_1"] == 2.69e-07
+    assert corner.parameters["n_sense"] == 1.5
+    assert [corner.parameters[f"k0_{stage}"] for stage in (2, 3, 4)] == [0.6031, 0.4069, 0.2673]
+    assert len(corner.parameters) == 13
     assert (corner.name, corner.temp, corner.vdd, corner.vmon) == ("ss_cold", -20.0, 1.62, 1.62)
 
 
@@ -41,6 +49,9 @@ def test_later_header_lines_override_earlier_ones():
 
 @pytest.mark.parametrize("log, reason", [
     ("thr1_err_pct = 0.8\n", "no model parameters"),
+    (LOG.replace("stage 3 parameters", "stage 3 parameters at 27 C and 1.8 V"), "no parameters of stage 3$"),
+    ("stage 1 parameters: k0_1 0.8123\n", "no parameters of stage 2, 3, 4"),
+    (LOG.replace("stage 4 parameters", "stage 2 parameters"), "stage 2 twice"),
     ("stage 1 parameters: k0_1 0.8123, share_1\n", "not a name and a number"),
     ("stage 1 parameters: k0_1 0.81x3\n", "not a number"),
     ("stage 1 parameters: k0_1 nan\n", "not a finite number"),
@@ -106,7 +117,12 @@ def test_record_names_the_model_its_conditions_and_failures(tmp_path):
     header = ["Code", *(f"Q[{stage}] (V)" for stage in range(len(bench.TARGETS)))]
     text = records.markdown("trim_curves", corner, header, record, 12.0)
     assert "Verilog-A model" in text and "-20 C" in text and "1.62 V" in text and "ss_cold run" in text
-    assert "k0_1 0.8123" in text and "sentad/records.py" in text
+    assert "sentad/records.py" in text
+    assert "Stage 1 takes k0 0.8123, share 0.05812, tau_g 2.69e-07." in text
+    assert "Stage 4 takes k0 0.2673, share 0.1823, tau_g 2.65e-07." in text
+    assert "Every stage takes n_sense 1.5." in text
+    assert f"read {READ / NS:g} ns after the last pulse ({bench.LATE_READ / NS:g} ns after a negative one)" in text
+    assert "default" not in text.split("Stage 1 takes")[0]
     assert "| 0 | 0.1200 | failed | 0.3300 | 0.5000 |" in text
     assert text.rstrip().endswith("- Q[1] at code 0: the model's latches read 0001 before the first pulse")
 

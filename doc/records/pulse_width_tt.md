@@ -1,19 +1,19 @@
 # Threshold against pulse width
 
-Threshold of each stage at code 8 for pulses whose width, counted from the middle of each 5 ns edge, runs from 10 to 200 ns. The figures come from the Verilog-A model (module sentad_model), not from transistors. The model runs at 27 C with VDD at 1.8 V and VMON resting at 1.8 V, the conditions of the tt run of the model bench, whose measured parameters it takes (a_clamp 1.101, a_switch 0.511, ca_1 5.771e-14, dv_1 0.1336, ikeep_1 5e-07, irep_1 5e-07, k0_1 0.8572, kf_1 0.4662, n_filter 1.65, n_sense 1.5, rate_1 5.212e+05, share_1 0.06486, tau_g_1 2.366e-07, vr_rest 0.6781). Every other parameter keeps the model's default. VMON is driven through 50 ohm, every trial starts from the operating point with CLR asserted, and the code is read 150 ns after the last pulse (1 us after a negative one). Thresholds are bisected to 0.05% of each stage's target.
+Threshold of each stage at code 8 for pulses whose width, counted from the middle of each 5 ns edge, runs from 10 to 200 ns. The figures come from the Verilog-A model (module sentad_model), not from transistors. The model runs at 27 C with VDD at 1.8 V and VMON resting at 1.8 V, the conditions of the tt run of the model bench, and takes the parameters that this run measured on the transistors of every stage. Stage 1 takes a_clamp 1.101, a_switch 0.5817, ca 4.585e-14, dv 0.1334, ikeep 5e-07, irep 5e-07, k0 0.8568, kf 0.4668, n_filter 1.6, rate 4.911e+05, share 0.06346, tau_g 2.385e-07. Stage 2 takes a_clamp 1.101, a_switch 0.5838, ca 4.696e-14, dv 0.1336, ikeep 5e-07, irep 5e-07, k0 0.6026, kf 0.6319, n_filter 1.65, rate 3.134e+05, share 0.1538, tau_g 2.242e-07. Stage 3 takes a_clamp 1.101, a_switch 0.5916, ca 4.336e-14, dv 0.1336, ikeep 5e-07, irep 5e-07, k0 0.4069, kf 0.4053, n_filter 1.6, rate 3.6e+05, share 0.1781, tau_g 2.371e-07. Stage 4 takes a_clamp 1.101, a_switch 0.5849, ca 4.044e-14, dv 0.1335, ikeep 5e-07, irep 5e-07, k0 0.2673, kf 0.4073, n_filter 1.6, rate 3.081e+05, share 0.182, tau_g 2.654e-07. Every stage takes n_sense 1.5, vr_rest 0.6781. Parameters that the bench does not measure, such as the timers, the trim law's fixed part and the latch's feedback strength, keep the model's defaults. VMON is driven through 50 ohm, every trial starts from the operating point with CLR asserted, and the code is read 60 ns after the last pulse (1000 ns after a negative one). Thresholds are bisected to 0.05% of each stage's target.
 
-Written by sentad/records.py (make records) in 7 CPU-s.
+Written by sentad/records.py (make records) in 5 CPU-s.
 
 | Width (ns) | Q[0] (V) | Q[1] (V) | Q[2] (V) | Q[3] (V) |
 |---|---|---|---|---|
-| 10 | 0.2709 | 0.4354 | 0.6728 | 1.0813 |
-| 20 | 0.2400 | 0.3884 | 0.6030 | 0.9655 |
-| 30 | 0.2283 | 0.3720 | 0.5799 | 0.9227 |
-| 50 | 0.2192 | 0.3605 | 0.5652 | 0.8940 |
-| 75 | 0.2171 | 0.3588 | 0.5626 | 0.8882 |
-| 100 | 0.2171 | 0.3588 | 0.5626 | 0.8885 |
-| 150 | 0.2170 | 0.3588 | 0.5626 | 0.8885 |
-| 200 | 0.2170 | 0.3588 | 0.5626 | 0.8885 |
+| 10 | 0.2550 | 0.3796 | 0.5615 | 0.8773 |
+| 20 | 0.2259 | 0.3387 | 0.5009 | 0.7785 |
+| 30 | 0.2156 | 0.3248 | 0.4812 | 0.7443 |
+| 50 | 0.2087 | 0.3167 | 0.4699 | 0.7245 |
+| 75 | 0.2074 | 0.3159 | 0.4693 | 0.7218 |
+| 100 | 0.2074 | 0.3160 | 0.4693 | 0.7218 |
+| 150 | 0.2074 | 0.3160 | 0.4693 | 0.7218 |
+| 200 | 0.2074 | 0.3159 | 0.4693 | 0.7218 |
 
 ## Failures
 

@@ -1,26 +1,26 @@
 # Threshold after a first pulse
 
-Threshold of a second 50 ns pulse that starts the given spacing after a first pulse has ended, with no clear between them, at code 8. The positive first pulse is 0.8 times the stage's own threshold and the negative one is -0.5 V. The first row holds the thresholds of a pulse alone. The figures come from the Verilog-A model (module sentad_model), not from transistors. The model runs at 27 C with VDD at 1.8 V and VMON resting at 1.8 V, the conditions of the tt run of the model bench, whose measured parameters it takes (a_clamp 1.101, a_switch 0.511, ca_1 5.771e-14, dv_1 0.1336, ikeep_1 5e-07, irep_1 5e-07, k0_1 0.8572, kf_1 0.4662, n_filter 1.65, n_sense 1.5, rate_1 5.212e+05, share_1 0.06486, tau_g_1 2.366e-07, vr_rest 0.6781). Every other parameter keeps the model's default. VMON is driven through 50 ohm, every trial starts from the operating point with CLR asserted, and the code is read 150 ns after the last pulse (1 us after a negative one). Thresholds are bisected to 0.05% of each stage's target.
+Threshold of a second 50 ns pulse that starts the given spacing after a first pulse has ended, with no clear between them, at code 8. The positive first pulse is 0.8 times the stage's own threshold and the negative one is -0.5 V. The first row holds the thresholds of a pulse alone. The figures come from the Verilog-A model (module sentad_model), not from transistors. The model runs at 27 C with VDD at 1.8 V and VMON resting at 1.8 V, the conditions of the tt run of the model bench, and takes the parameters that this run measured on the transistors of every stage. Stage 1 takes a_clamp 1.101, a_switch 0.5817, ca 4.585e-14, dv 0.1334, ikeep 5e-07, irep 5e-07, k0 0.8568, kf 0.4668, n_filter 1.6, rate 4.911e+05, share 0.06346, tau_g 2.385e-07. Stage 2 takes a_clamp 1.101, a_switch 0.5838, ca 4.696e-14, dv 0.1336, ikeep 5e-07, irep 5e-07, k0 0.6026, kf 0.6319, n_filter 1.65, rate 3.134e+05, share 0.1538, tau_g 2.242e-07. Stage 3 takes a_clamp 1.101, a_switch 0.5916, ca 4.336e-14, dv 0.1336, ikeep 5e-07, irep 5e-07, k0 0.4069, kf 0.4053, n_filter 1.6, rate 3.6e+05, share 0.1781, tau_g 2.371e-07. Stage 4 takes a_clamp 1.101, a_switch 0.5849, ca 4.044e-14, dv 0.1335, ikeep 5e-07, irep 5e-07, k0 0.2673, kf 0.4073, n_filter 1.6, rate 3.081e+05, share 0.182, tau_g 2.654e-07. Every stage takes n_sense 1.5, vr_rest 0.6781. Parameters that the bench does not measure, such as the timers, the trim law's fixed part and the latch's feedback strength, keep the model's defaults. VMON is driven through 50 ohm, every trial starts from the operating point with CLR asserted, and the code is read 60 ns after the last pulse (1000 ns after a negative one). Thresholds are bisected to 0.05% of each stage's target.
 
-Written by sentad/records.py (make records) in 13 CPU-s.
+Written by sentad/records.py (make records) in 11 CPU-s.
 
 | Spacing (ns) | First pulse | Q[0] (V) | Q[1] (V) | Q[2] (V) | Q[3] (V) |
 |---|---|---|---|---|---|
-| none |  | 0.2192 | 0.3605 | 0.5652 | 0.8940 |
-| 20 | positive | 0.2520 | 0.4176 | 0.6551 | 1.0177 |
-| 20 | negative | 0.1290 | 0.2547 | 0.4545 | 0.7802 |
-| 50 | positive | 0.2473 | 0.4048 | 0.6327 | 0.9805 |
-| 50 | negative | 0.1404 | 0.2676 | 0.4690 | 0.7952 |
-| 100 | positive | 0.2406 | 0.3877 | 0.6021 | 0.9302 |
-| 100 | negative | 0.1560 | 0.2864 | 0.4872 | 0.8168 |
-| 200 | positive | 0.2321 | 0.3659 | 0.5656 | 0.8656 |
-| 200 | negative | 0.1780 | 0.3130 | 0.5165 | 0.8424 |
-| 500 | positive | 0.2226 | 0.3517 | 0.5509 | 0.8325 |
-| 500 | negative | 0.2075 | 0.3475 | 0.5515 | 0.8797 |
-| 1000 | positive | 0.2197 | 0.3590 | 0.5622 | 0.8797 |
-| 1000 | negative | 0.2179 | 0.3590 | 0.5635 | 0.8920 |
-| 2000 | positive | 0.2192 | 0.3610 | 0.5643 | 0.8913 |
-| 2000 | negative | 0.2192 | 0.3610 | 0.5652 | 0.8940 |
+| none |  | 0.2087 | 0.3167 | 0.4699 | 0.7245 |
+| 20 | positive | 0.2394 | 0.3677 | 0.5436 | 0.8198 |
+| 20 | negative | 0.1192 | 0.2139 | 0.3695 | 0.6295 |
+| 50 | positive | 0.2348 | 0.3582 | 0.5289 | 0.8000 |
+| 50 | negative | 0.1304 | 0.2272 | 0.3825 | 0.6401 |
+| 100 | positive | 0.2282 | 0.3452 | 0.5094 | 0.7723 |
+| 100 | negative | 0.1455 | 0.2452 | 0.4000 | 0.6554 |
+| 200 | positive | 0.2209 | 0.3281 | 0.4842 | 0.7334 |
+| 200 | negative | 0.1676 | 0.2716 | 0.4252 | 0.6777 |
+| 500 | positive | 0.2120 | 0.3143 | 0.4665 | 0.6982 |
+| 500 | negative | 0.1971 | 0.3048 | 0.4577 | 0.7084 |
+| 1000 | positive | 0.2091 | 0.3160 | 0.4690 | 0.7153 |
+| 1000 | negative | 0.2073 | 0.3152 | 0.4686 | 0.7221 |
+| 2000 | positive | 0.2087 | 0.3167 | 0.4699 | 0.7235 |
+| 2000 | negative | 0.2087 | 0.3167 | 0.4699 | 0.7245 |
 
 ## Failures
 
