@@ -7,54 +7,54 @@ sentad function sequence at mid trim code
 .option noinit klu itl1=500
 
 * pulse, clear, trim and power-down sequence and its step marks, as python3 -m sentad.sequence writes them
-vvmon vmon_drive 0 pwl(0n {vmon} 501n {vmon} 506n {vmon+0.1} 551n {vmon+0.1} 556n {vmon} 1127n {vmon} 1132n {vmon+0.26}
-+ 1177n {vmon+0.26} 1182n {vmon} 1753n {vmon} 1758n {vmon+0.41} 1803n {vmon+0.41} 1808n {vmon}
-+ 2379n {vmon} 2384n {vmon+0.65} 2429n {vmon+0.65} 2434n {vmon} 3005n {vmon} 3010n {vmon+0.95}
-+ 3055n {vmon+0.95} 3060n {vmon} 3631n {vmon} 3636n {vmon+0.65} 3681n {vmon+0.65} 3686n {vmon}
-+ 4257n {vmon} 4262n {vmon+0.41} 4307n {vmon+0.41} 4312n {vmon} 4883n {vmon} 4888n {vmon+0.26}
-+ 4933n {vmon+0.26} 4938n {vmon} 5509n {vmon} 5514n {vmon+0.1} 5559n {vmon+0.1} 5564n {vmon}
-+ 6135n {vmon} 6140n {vmon-0.5} 6185n {vmon-0.5} 6190n {vmon} 6761n {vmon} 6766n {vmon+0.41}
-+ 6811n {vmon+0.41} 6816n {vmon} 7086n {vmon} 7091n {vmon-0.5} 7136n {vmon-0.5} 7141n {vmon}
-+ 7812n {vmon} 7817n {vmon+0.42} 7862n {vmon+0.42} 7867n {vmon} 8538n {vmon} 8543n {vmon+0.41}
-+ 8588n {vmon+0.41} 8593n {vmon} 9164n {vmon} 9169n {vmon+0.95} 9214n {vmon+0.95} 9219n {vmon}
-+ 12490n {vmon} 12495n {vmon+0.41} 12540n {vmon+0.41} 12545n {vmon})
-vclr clr_drive 0 pwl(0n {vdd} 300n {vdd} 301n 0 626n 0 627n {vdd} 926n {vdd} 927n 0 1252n 0 1253n {vdd} 1552n {vdd}
-+ 1553n 0 1878n 0 1879n {vdd} 2178n {vdd} 2179n 0 2504n 0 2505n {vdd} 2804n {vdd} 2805n 0 3130n 0
-+ 3131n {vdd} 3430n {vdd} 3431n 0 3756n 0 3757n {vdd} 4056n {vdd} 4057n 0 4382n 0 4383n {vdd}
-+ 4682n {vdd} 4683n 0 5008n 0 5009n {vdd} 5308n {vdd} 5309n 0 5634n 0 5635n {vdd} 5934n {vdd}
-+ 5935n 0 6260n 0 6261n {vdd} 6560n {vdd} 6561n 0 7211n 0 7212n {vdd} 7611n {vdd} 7612n 0 7937n 0
-+ 7938n {vdd} 8337n {vdd} 8338n 0 8663n 0 8664n {vdd} 8963n {vdd} 8964n 0)
-vpd pd_drive 0 pwl(0n 0 9289n 0 9290n {vdd} 11289n {vdd} 11290n 0)
-.param code_alt=15 t_alt=7261n t_back=7987n
+vvmon vmon_drive 0 pwl(0n {vmon} 501n {vmon} 506n {vmon+0.1} 551n {vmon+0.1} 556n {vmon} 1217n {vmon} 1222n {vmon+0.26}
++ 1267n {vmon+0.26} 1272n {vmon} 1933n {vmon} 1938n {vmon+0.41} 1983n {vmon+0.41} 1988n {vmon}
++ 2649n {vmon} 2654n {vmon+0.65} 2699n {vmon+0.65} 2704n {vmon} 3365n {vmon} 3370n {vmon+0.95}
++ 3415n {vmon+0.95} 3420n {vmon} 4081n {vmon} 4086n {vmon+0.65} 4131n {vmon+0.65} 4136n {vmon}
++ 4797n {vmon} 4802n {vmon+0.41} 4847n {vmon+0.41} 4852n {vmon} 5513n {vmon} 5518n {vmon+0.26}
++ 5563n {vmon+0.26} 5568n {vmon} 6229n {vmon} 6234n {vmon+0.1} 6279n {vmon+0.1} 6284n {vmon}
++ 6945n {vmon} 6950n {vmon-0.5} 6995n {vmon-0.5} 7000n {vmon} 7661n {vmon} 7666n {vmon+0.41}
++ 7711n {vmon+0.41} 7716n {vmon} 8076n {vmon} 8081n {vmon-0.5} 8126n {vmon-0.5} 8131n {vmon}
++ 8892n {vmon} 8897n {vmon+0.42} 8942n {vmon+0.42} 8947n {vmon} 9708n {vmon} 9713n {vmon+0.41}
++ 9758n {vmon+0.41} 9763n {vmon} 10424n {vmon} 10429n {vmon+0.95} 10474n {vmon+0.95} 10479n {vmon}
++ 13840n {vmon} 13845n {vmon+0.41} 13890n {vmon+0.41} 13895n {vmon})
+vclr clr_drive 0 pwl(0n {vdd} 300n {vdd} 301n 0 716n 0 717n {vdd} 1016n {vdd} 1017n 0 1432n 0 1433n {vdd} 1732n {vdd}
++ 1733n 0 2148n 0 2149n {vdd} 2448n {vdd} 2449n 0 2864n 0 2865n {vdd} 3164n {vdd} 3165n 0 3580n 0
++ 3581n {vdd} 3880n {vdd} 3881n 0 4296n 0 4297n {vdd} 4596n {vdd} 4597n 0 5012n 0 5013n {vdd}
++ 5312n {vdd} 5313n 0 5728n 0 5729n {vdd} 6028n {vdd} 6029n 0 6444n 0 6445n {vdd} 6744n {vdd}
++ 6745n 0 7160n 0 7161n {vdd} 7460n {vdd} 7461n 0 8291n 0 8292n {vdd} 8691n {vdd} 8692n 0 9107n 0
++ 9108n {vdd} 9507n {vdd} 9508n 0 9923n 0 9924n {vdd} 10223n {vdd} 10224n 0)
+vpd pd_drive 0 pwl(0n 0 10639n 0 10640n {vdd} 12639n {vdd} 12640n 0)
+.param code_alt=15 t_alt=8341n t_back=9157n
 * step marks over the wake interval, where the rest of the run takes 20 ns steps
-vmark mark 0 pwl(0 0 11290n 0 11295n 0 11300n 0 11305n 0 11310n 0 11315n 0 11320n 0 11325n 0 11330n 0 11335n 0 11340n 0
-+ 11345n 0 11350n 0 11355n 0 11360n 0 11365n 0 11370n 0 11375n 0 11380n 0 11385n 0 11390n 0 11395n 0 11400n 0
-+ 11405n 0 11410n 0 11415n 0 11420n 0 11425n 0 11430n 0 11435n 0 11440n 0 11445n 0 11450n 0 11455n 0 11460n 0
-+ 11465n 0 11470n 0 11475n 0 11480n 0 11485n 0 11490n 0 11495n 0 11500n 0 11505n 0 11510n 0 11515n 0 11520n 0
-+ 11525n 0 11530n 0 11535n 0 11540n 0 11545n 0 11550n 0 11555n 0 11560n 0 11565n 0 11570n 0 11575n 0 11580n 0
-+ 11585n 0 11590n 0 11595n 0 11600n 0 11605n 0 11610n 0 11615n 0 11620n 0 11625n 0 11630n 0 11635n 0 11640n 0
-+ 11645n 0 11650n 0 11655n 0 11660n 0 11665n 0 11670n 0 11675n 0 11680n 0 11685n 0 11690n 0 11695n 0 11700n 0
-+ 11705n 0 11710n 0 11715n 0 11720n 0 11725n 0 11730n 0 11735n 0 11740n 0 11745n 0 11750n 0 11755n 0 11760n 0
-+ 11765n 0 11770n 0 11775n 0 11780n 0 11785n 0 11790n 0 11795n 0 11800n 0 11805n 0 11810n 0 11815n 0 11820n 0
-+ 11825n 0 11830n 0 11835n 0 11840n 0 11845n 0 11850n 0 11855n 0 11860n 0 11865n 0 11870n 0 11875n 0 11880n 0
-+ 11885n 0 11890n 0 11895n 0 11900n 0 11905n 0 11910n 0 11915n 0 11920n 0 11925n 0 11930n 0 11935n 0 11940n 0
-+ 11945n 0 11950n 0 11955n 0 11960n 0 11965n 0 11970n 0 11975n 0 11980n 0 11985n 0 11990n 0 11995n 0 12000n 0
-+ 12005n 0 12010n 0 12015n 0 12020n 0 12025n 0 12030n 0 12035n 0 12040n 0 12045n 0 12050n 0 12055n 0 12060n 0
-+ 12065n 0 12070n 0 12075n 0 12080n 0 12085n 0 12090n 0 12095n 0 12100n 0 12105n 0 12110n 0 12115n 0 12120n 0
-+ 12125n 0 12130n 0 12135n 0 12140n 0 12145n 0 12150n 0 12155n 0 12160n 0 12165n 0 12170n 0 12175n 0 12180n 0
-+ 12185n 0 12190n 0 12195n 0 12200n 0 12205n 0 12210n 0 12215n 0 12220n 0 12225n 0 12230n 0 12235n 0 12240n 0
-+ 12245n 0 12250n 0 12255n 0 12260n 0 12265n 0 12270n 0 12275n 0 12280n 0 12285n 0 12290n 0)
+vmark mark 0 pwl(0 0 12640n 0 12645n 0 12650n 0 12655n 0 12660n 0 12665n 0 12670n 0 12675n 0 12680n 0 12685n 0 12690n 0
++ 12695n 0 12700n 0 12705n 0 12710n 0 12715n 0 12720n 0 12725n 0 12730n 0 12735n 0 12740n 0 12745n 0 12750n 0
++ 12755n 0 12760n 0 12765n 0 12770n 0 12775n 0 12780n 0 12785n 0 12790n 0 12795n 0 12800n 0 12805n 0 12810n 0
++ 12815n 0 12820n 0 12825n 0 12830n 0 12835n 0 12840n 0 12845n 0 12850n 0 12855n 0 12860n 0 12865n 0 12870n 0
++ 12875n 0 12880n 0 12885n 0 12890n 0 12895n 0 12900n 0 12905n 0 12910n 0 12915n 0 12920n 0 12925n 0 12930n 0
++ 12935n 0 12940n 0 12945n 0 12950n 0 12955n 0 12960n 0 12965n 0 12970n 0 12975n 0 12980n 0 12985n 0 12990n 0
++ 12995n 0 13000n 0 13005n 0 13010n 0 13015n 0 13020n 0 13025n 0 13030n 0 13035n 0 13040n 0 13045n 0 13050n 0
++ 13055n 0 13060n 0 13065n 0 13070n 0 13075n 0 13080n 0 13085n 0 13090n 0 13095n 0 13100n 0 13105n 0 13110n 0
++ 13115n 0 13120n 0 13125n 0 13130n 0 13135n 0 13140n 0 13145n 0 13150n 0 13155n 0 13160n 0 13165n 0 13170n 0
++ 13175n 0 13180n 0 13185n 0 13190n 0 13195n 0 13200n 0 13205n 0 13210n 0 13215n 0 13220n 0 13225n 0 13230n 0
++ 13235n 0 13240n 0 13245n 0 13250n 0 13255n 0 13260n 0 13265n 0 13270n 0 13275n 0 13280n 0 13285n 0 13290n 0
++ 13295n 0 13300n 0 13305n 0 13310n 0 13315n 0 13320n 0 13325n 0 13330n 0 13335n 0 13340n 0 13345n 0 13350n 0
++ 13355n 0 13360n 0 13365n 0 13370n 0 13375n 0 13380n 0 13385n 0 13390n 0 13395n 0 13400n 0 13405n 0 13410n 0
++ 13415n 0 13420n 0 13425n 0 13430n 0 13435n 0 13440n 0 13445n 0 13450n 0 13455n 0 13460n 0 13465n 0 13470n 0
++ 13475n 0 13480n 0 13485n 0 13490n 0 13495n 0 13500n 0 13505n 0 13510n 0 13515n 0 13520n 0 13525n 0 13530n 0
++ 13535n 0 13540n 0 13545n 0 13550n 0 13555n 0 13560n 0 13565n 0 13570n 0 13575n 0 13580n 0 13585n 0 13590n 0
++ 13595n 0 13600n 0 13605n 0 13610n 0 13615n 0 13620n 0 13625n 0 13630n 0 13635n 0 13640n 0)
 rmark mark 0 1k
 
 .control
 set num_threads=1
 save v(q0) v(q1) v(q2) v(q3) v(rdy) v(vdd)
-tran 5n 12615n 0 20n
+tran 5n 14055n 0 20n
 
 * read times and expected codes
-compose read_times values 6.16e-07 1.242e-06 1.868e-06 2.494e-06 3.12e-06 3.746e-06 4.372e-06 4.998e-06 5.624e-06 6.25e-06 6.876e-06 7.201e-06 7.927e-06 8.653e-06 9.279e-06 1.229e-05 1.2605e-05
+compose read_times values 7.06e-07 1.422e-06 2.138e-06 2.854e-06 3.57e-06 4.286e-06 5.002e-06 5.718e-06 6.434e-06 7.15e-06 7.866e-06 8.281e-06 9.097e-06 9.913e-06 1.0629e-05 1.364e-05 1.4045e-05
 compose read_codes values 0 1 3 7 15 7 3 1 0 0 3 3 1 3 15 0 3
-compose ready_times values 2.6e-07 3.41e-07 6.16e-07 8.86e-07 9.67e-07 1.242e-06 1.512e-06 1.593e-06 1.868e-06 2.138e-06 2.219e-06 2.494e-06 2.764e-06 2.845e-06 3.12e-06 3.39e-06 3.471e-06 3.746e-06 4.016e-06 4.097e-06 4.372e-06 4.642e-06 4.723e-06 4.998e-06 5.268e-06 5.349e-06 5.624e-06 5.894e-06 5.975e-06 6.25e-06 6.52e-06 6.601e-06 6.876e-06 7.201e-06 7.571e-06 7.652e-06 7.927e-06 8.297e-06 8.378e-06 8.653e-06 8.923e-06 9.004e-06 9.279e-06 1.0289e-05 1.149e-05 1.229e-05 1.2605e-05
+compose ready_times values 2.6e-07 3.41e-07 7.06e-07 9.76e-07 1.057e-06 1.422e-06 1.692e-06 1.773e-06 2.138e-06 2.408e-06 2.489e-06 2.854e-06 3.124e-06 3.205e-06 3.57e-06 3.84e-06 3.921e-06 4.286e-06 4.556e-06 4.637e-06 5.002e-06 5.272e-06 5.353e-06 5.718e-06 5.988e-06 6.069e-06 6.434e-06 6.704e-06 6.785e-06 7.15e-06 7.42e-06 7.501e-06 7.866e-06 8.281e-06 8.651e-06 8.732e-06 9.097e-06 9.467e-06 9.548e-06 9.913e-06 1.0183e-05 1.0264e-05 1.0629e-05 1.1639e-05 1.284e-05 1.364e-05 1.4045e-05
 compose ready_levels values 0 0 1 0 0 1 0 0 1 0 0 1 0 0 1 0 0 1 0 0 1 0 0 1 0 0 1 0 0 1 0 0 1 1 0 0 1 0 0 1 0 0 1 0 0 1 1
 let half = v(vdd)[0] / 2
 let errors = 0

@@ -6,9 +6,10 @@ calculation. The first review found R1 to R8, the second S1 and S2. Once the
 first cut met its rows on the schematic, the plan for the remaining work was
 reviewed again against the built netlists and found T1 to T6. The corner
 crossings that the locked corners do not visit were then run once, X1 to X6
-below. Each row gives
-the failing case, its severity, the fix taken into the design and the run that
-covers it today. A row whose run does not exist yet says so.
+below. The plan for the second release (faster latch, negative bank, whole
+macro drawn) was reviewed against the first release and found U1 to U9. Each
+row gives the failing case, its severity, the fix taken into the design and
+the run that covers it today. A row whose run does not exist yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -174,6 +175,82 @@ covers it today. A row whose run does not exist yet says so.
      - The overlap bench finds each corner's own release edges in a first
        transient and places the pulses against them in a second.
      - negative_overlap at every corner
+   * - U1
+     - With a second bank, the pulse-trial benches would roughly double, and
+       with both cores in every trial the MOS count rises from about 500 to
+       about 900, which would take CI past its 120 minutes on 2 cores.
+     - serious
+     - Each bank's searches run on the bias block and that bank's core alone,
+       the other bank is tested in dedicated trials, and the latch's shorter
+       trials (codes read 60 ns after a pulse) bring the first bank's CI down
+       first.
+     - not covered yet: the negative bank is not built. The CPU time of the
+       first bank's CI is printed by .ci/run.
+   * - U2
+     - The planned negative-bank fault (a return sink at two units) moves
+       QN[0] by about 15%, which trim absorbs, so no row would fail.
+     - serious
+     - Rows hold the QN thresholds at code 8 at tt, and the planted fault
+       draws negative stage 1's R_sh at half length.
+     - not covered yet: the negative bank is not built.
+   * - U3
+     - The negative gates settle through about 460 kohm, so a TRIMN change
+       under 500 ns of CLR leaves 12 to 17 mV while RDY is high.
+     - margin
+     - The wake replica drives VB of both banks while CLR is asserted.
+     - not covered yet: the negative bank is not built.
+   * - U4
+     - A -1.0 V pulse needed to show QN = 1111 sets Q[0] on its return edge.
+     - margin
+     - Each bank's immunity is bounded at 0.5 V of the other polarity, and
+       the cross limits are measured and printed.
+     - not covered yet: the negative bank is not built.
+   * - U5
+     - The trim reach at code 15 (about -38%) barely covers stages 2 and 4 at
+       ff_hot with three sigma of mismatch.
+     - margin
+     - Every bank's spread plus three sigma must lie inside what the trim
+       corrects; the drawn bias gains margin.
+     - the trim reach table that .ci/run prints for the first bank (U8); the
+       negative bank is not built.
+   * - U6
+     - A 25 ns pulse needed 1.14 (Q[0]) and 1.13 (Q[3]) times the 50 ns
+       threshold at tt, and the model took measured parameters for stage 1
+       only.
+     - serious
+     - The latch inverter was made stronger and sized for its mismatch, the
+       wiring on the latch nodes was cut, and the model bench measures every
+       stage.
+     - width_thr1 and width_thr4 (width bench, every corner), model_thr2 to
+       model_thr4 and model_width_thr1 (model bench, every corner). The width
+       rows are met at tt and ff_hot and missed at ss_cold (open items).
+   * - U7
+     - A width row at 15% would pass the first release's latch at two
+       corners of three.
+     - serious
+     - The width rows hold 10%.
+     - width_thr1 and width_thr4
+   * - U8
+     - A smaller V_dyn lowers every threshold at code 8, and the trim would
+       then fall short at ff_hot.
+     - serious
+     - V_dyn fell little once the inverter was sized for its mismatch, so the
+       thresholds at code 8 stayed centred and R_sh stays 132 kohm (design
+       notes). The trim reach is printed at ff_hot against each stage's
+       untrimmed error less three sigma of its measured mismatch.
+     - rejection bench (thrN_reach_pct at every corner) and the reach table
+       that .ci/run prints from the CI run
+   * - U9
+     - Regeneration that starts at the clamp level draws crowbar current and,
+       with the inverter's offset, leaves latches set at release.
+     - serious
+     - The latch inverter's NMOS is 0.6 x 0.3 um (17 mV sigma in the kit,
+       against 55 mV for 0.42 x 0.15 um), and its PMOS 0.42 x 0.75 um, so
+       regeneration starts at least 0.25 V below the clamp at ff_hot at the
+       three-sigma point of the four latch devices. The keeper stays ten
+       ungated vbp units.
+     - latch bench: latch_feedback, latch_onset and latch_trip at every
+       corner
 
 Corner crossings
 ----------------

@@ -63,9 +63,11 @@ WAKE_MAX_STEP = 5 * NS
 MARK = 1 * NS
 WAKE_WINDOW = (200 * NS, 1000 * NS)
 
-# Direct Newton takes about 300 iterations for the operating point of the whole macro at tt; at ss or
-# ff, in many mismatch samples and with some codes it gives up after itl1 and falls back to ngspice's
-# dynamic gmin stepping. That can fail in turn and hand over to true gmin stepping, which can end on a
+# Direct Newton takes about 120 iterations for the operating point of the whole macro at tt; at ss or
+# ff and in many mismatch samples it does not converge even in 3,000, and falls back to ngspice's
+# dynamic gmin stepping, which then takes 150 to 550 iterations. itl1 is therefore 150: a mismatch
+# sample's trial took 3.4 CPU-s with 500, and its monotonic run about a fifth less with 150, with the
+# same figures. That can fail in turn and hand over to true gmin stepping, which can end on a
 # state that is no solution and print no error (the bench reference's gate at VDD and IBIAS at 1.28 V,
 # at ss with 27 C and 1.8 V and codes 6, 7, 7, 7). RETRY_OPTIONS, spice3 gmin stepping in 20 steps,
 # found the solution there; it runs again only the trial that failed the check below. Where that
@@ -74,14 +76,16 @@ WAKE_WINDOW = (200 * NS, 1000 * NS)
 # Going straight to gmin stepping (noopiter) saves about 500 iterations wherever Newton gives up, but
 # with device bypass it let the latches of three stages of tt sample 6 set as CLR fell, before any
 # pulse, in every trial; Newton first gives that sample plain thresholds, so noopiter is not used.
-# Device bypass and a looser truncation error (trtol 15 for 7) take a pulse trial from about 2.2 to
-# 1.3 CPU-s and moved no threshold by more than 0.3%, but they move the schmitt edges of the wake and
-# clear-hold timers (the end of the wake interval by about 95 ns at tt), so a run that relies on
-# those edges goes back to the defaults.
-OPTIONS = ".option noinit klu itl1=500 bypass=1 trtol=15"
+# Device bypass and a looser truncation error take a pulse trial from about 2.2 to 1.3 CPU-s. With
+# trtol 15 and the default reltol, the latch of stage 4 once flipped in the same time step as stage 3's
+# regenerated at ff_hot, 0.33 V below its own threshold, and stage 3's bisected threshold came out 3%
+# low. With trtol 10 and reltol 5e-4 the bisections at ff_hot gave the defaults' thresholds at the
+# same cost. Bypass moves the schmitt edges of the wake and clear-hold timers (the end of the wake
+# interval by about 95 ns at tt), so a run that relies on those edges goes back to the defaults.
+OPTIONS = ".option noinit klu itl1=150 bypass=1 trtol=10 reltol=5e-4"
 # each retry as the options that it sets and the options that undo them, tried in turn
-RETRY_OPTIONS = (("gminsteps=20", "gminsteps=1"), ("itl1=3000", "itl1=500"))
-TIMER_OPTIONS = ("bypass=0 trtol=7", "bypass=1 trtol=15")
+RETRY_OPTIONS = (("gminsteps=20", "gminsteps=1"), ("itl1=3000", "itl1=150"))
+TIMER_OPTIONS = ("bypass=0 trtol=7 reltol=1e-3", "bypass=1 trtol=10 reltol=5e-4")
 
 # main bias lines, each with one solution, that hold still at a trial's start
 CHECKED = ("ibias", "ref_gate", "xdut.vbp", *(f"xdut.{line}{stage}" for line in ("vb", "vr") for stage in range(1, 5)),

@@ -462,3 +462,63 @@ def _osdi_loaded(session, module):
     except SpiceError:
         return False
     return any(module in line.lower() for line in printed)
+
+
+# transistor trials that the model benches share
+
+CODES = [bench.MID_CODE] * len(bench.TARGETS)
+
+# Fit trials lie just below and above the bisected bracket, so that the latch node covers the
+# overdrives that decide the threshold, and one negative trial, shared by every stage, lets the gate
+# fit tell the filter share from tau_G.
+BELOW, ABOVE = 0.96, 1.08
+NEGATIVE = -0.75 * bench.TARGETS[0]
+
+# The 25 ns threshold lies above the 50 ns one, so its bracket starts there: 3 steps over +25%
+# resolve 3.1% of the 50 ns threshold, and one extension reaches from -25% to +50%.
+SHORT_WIDTH = 25 * NS
+SHORT_BRACKET = (1.0, 1.25, 3, 1)
+
+
+def transistor_threshold(trials, stage, bracket, scale, width=bench.WIDTH, what="threshold"):
+    """A stage's bisected threshold at code 8 and its final bracket; a threshold at an end of the searched range is an error."""
+    low, high, steps, extensions = bracket
+    value, (clear, setting) = trials.threshold(stage - 1, CODES, scale * low, scale * high, steps, extensions, width)
+    reach = (scale * (low - extensions * (high - low)), scale * (high + extensions * (high - low)))
+    if clear <= reach[0] or setting >= reach[1]:
+        raise measure.MeasureError(f"the Q[{stage - 1}] {what} lies outside {reach[0]:.3f} to {reach[1]:.3f} V")
+    bench.log(f"Q[{stage - 1}] transistor {what} {value:.4f} V, bracket {clear:.4f} to {setting:.4f} V")
+    return value, (clear, setting)
+
+
+def fit_trial(trials, amplitude, probes):
+    """One 50 ns pulse with the inner nodes of the given stages probed; a Record for each stage."""
+    read = bench.T_PULSE + bench.PULSE + bench.READ
+    stop = read + 5 * NS
+    stops = [mark for mark in marks(bench.T_PULSE) if mark <= stop]
+    saved = [node for nodes in probes.values() for node in nodes.values()]
+    (bits,), times, waves = trials.run(CODES, trials.excursion(amplitude), stop, [read], saved, marks=stops, armed=bench.ARMED)
+    check_marks(times, stops)
+    bench.log(f"fit trial at {amplitude:+.4f} V: {measure.code_text(bits)}")
+    return {stage: Record(amplitude, bench.T_PULSE, bool(bits[stage - 1]), times,
+                                {role: waves[node] for role, node in nodes.items()})
+            for stage, nodes in probes.items()}
+
+
+def measure_stages(trials, probes, vdd, temp, where=""):
+    """The transistors' thresholds at code 8 of the probed stages, and the model parameters fitted on them."""
+    found, records = {}, {stage: [] for stage in probes}
+    for stage in probes:
+        found[stage] = transistor_threshold(trials, stage, bench.MID_CODE_BRACKET, bench.TARGETS[stage - 1])
+    for stage, (_, (clear, setting)) in found.items():
+        for amplitude in (clear * BELOW, setting * ABOVE):
+            records[stage].append(fit_trial(trials, amplitude, {stage: probes[stage]})[stage])
+    for stage, record in fit_trial(trials, NEGATIVE, probes).items():
+        records[stage].append(record)
+
+    parameters = {}
+    for stage in probes:
+        fitted = stage_parameters(records[stage], vdd, temp, stage)
+        bench.log(f"stage {stage} parameters{where}: " + ", ".join(f"{name} {value:.6g}" for name, value in fitted.items()))
+        parameters.update(fitted)
+    return {stage: value for stage, (value, _) in found.items()}, parameters

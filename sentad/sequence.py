@@ -11,8 +11,11 @@ ARM = 200 * NS
 RISE = 5 * NS
 TOP = 45 * NS
 FALL = 5 * NS
-# the latch settles within about 40 ns of a pulse's end at every corner, so codes are read 60 ns after it
+# The latch settles within about 40 ns of a pulse's end at every corner, so pulse trials read their
+# codes 60 ns after it. The function sequence keeps 150 ns, as firmware reads a code no sooner, and
+# its pulses keep their spacing, which sets how far each filter node has recovered from the last pulse.
 READ = 60 * NS
+FUNCTION_READ = 150 * NS
 POWER_DOWN = 2000 * NS
 WAKE_READ = 1000 * NS
 EDGE = 1 * NS
@@ -112,7 +115,7 @@ def build(steps=FUNCTION):
             start = time + ARM
         vmon += [(start, 0.0), (start + RISE, step.amplitude), (start + RISE + TOP, step.amplitude),
                  (start + RISE + TOP + FALL, 0.0)]
-        time = start + RISE + TOP + FALL + READ
+        time = start + RISE + TOP + FALL + FUNCTION_READ
         reads.append((time, step.expected))
         timeline.ready.append((time, 1))
         time += 10 * NS

@@ -182,10 +182,10 @@ def test_timer_runs_go_back_to_the_default_options(tmp_path):
     trials.pulse(0.3, [8] * 4)
     assert not any(command.startswith("option") for command in session.commands)
     trials.run([8] * 4, [(0.0, 1.62)], 400 * NS, [], ["gate"], timers=True)
-    assert session.commands[-1] == "option bypass=0 trtol=7"
+    assert session.commands[-1] == "option " + bench.TIMER_OPTIONS[0]
     assert "v(xdut.xcore.xs1.g)" in session.saved
     trials.pulse(0.3, [8] * 4)
-    assert session.commands[-1] == "option bypass=1 trtol=15"
+    assert session.commands[-1] == "option " + bench.TIMER_OPTIONS[1]
 
 
 def test_an_operating_point_that_moves_runs_its_trial_again_with_the_retry_options(tmp_path):

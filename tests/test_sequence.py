@@ -72,11 +72,11 @@ def test_pulses_are_50_ns_wide_at_half_height(timeline):
         assert (top_end + 2.5 * NS) - (start + 2.5 * NS) == pytest.approx(50 * NS)
 
 
-def test_codes_are_read_60_ns_after_each_pulse(timeline):
+def test_codes_are_read_150_ns_after_each_pulse(timeline):
     ends = [time for index, (time, level) in enumerate(timeline.vmon) if index % 4 == 0 and index > 0]
     reads = [time for time, _ in timeline.reads]
     for end in ends:
-        assert any(read == pytest.approx(end + 60 * NS) for read in reads)
+        assert any(read == pytest.approx(end + 150 * NS) for read in reads)
 
 
 def test_trim_change_happens_under_clear(timeline):
