@@ -70,6 +70,56 @@ Drawn core's thresholds above the schematic's
    brought the extracted thresholds at code 8 to +7.8, +4.7, +1.6 and -1.6%
    (CI run).
 
+Latch too slow for short pulses
+   On the first release's extracted core a pulse 25 ns wide needed 1.14 (Q[0])
+   and 1.13 (Q[3]) times the 50 ns threshold at tt and 1.17 and 1.16 at
+   ss_cold. Node A rests at the clamp (1.10 V at tt, 1.16 V at ss_cold,
+   1.02 V at ff_hot) and node B only rose once A had fallen to about 0.5 V,
+   because the 0.42 x 2 um inverter PMOS is weak there, and B carried 16 fF
+   of wiring. The inverter PMOS went to 0.42 x 1 um, which gave 1.105 and
+   1.123 at tt and 1.143 and 1.149 at ss_cold (width bench, extracted core).
+   The layout then moved the latch devices between the sense fingers and
+   took B off the channel below the PMOS row, which cut B's wiring from 16.3
+   to 5.8 fF and A's from 9.9 to 8.6 fF, and gave 1.080 and 1.061 at tt,
+   1.124 and 1.118 at ss_cold and 1.049 and 1.036 at ff_hot.
+
+Latch inverter offset in the kit
+   The kit draws the threshold of an nfet_01v8 of 0.42 x 0.15 um with 55 mV
+   sigma (3.356 mV um over the root of the area, times a factor of 4.15 for
+   short narrow devices), four times the plan's 13 mV. At the three-sigma
+   point of the four latch devices the start of regeneration came within
+   0.179 V of the clamp at ff_hot (latch bench), against 0.25 V. The
+   inverter NMOS went to 0.6 x 0.3 um (17 mV sigma), which gave 0.292 V at
+   ff_hot with the 1 um PMOS, and the PMOS was then shortened to 0.75 um,
+   which gave 0.270 V and brought ss_cold's ratios back to 1.124 and 1.118
+   (signoff sim of the width and latch benches, extracted core).
+
+Short pulses at ss_cold
+   At ss_cold the supply is 1.62 V and the clamp sits 0.46 V below it, so
+   the inverter PMOS conducts only once A has fallen to about 0.6 V, while at
+   ff_hot it must stay off until A is 0.25 V below a clamp of 1.02 V with
+   three sigma of mismatch. The width rows are met at tt and ff_hot and
+   missed at ss_cold. Tried on one stage with the extracted wiring added
+   (a script run while designing, not kept as a bench): a clamp gated from
+   vbp held A within 60 mV of VDD, so the keeper left saturation, and gave
+   1.23; clamps of NMOS diodes moved by twice the PMOS clamp's amount over
+   the corners and set the latches at release at tt and ff_hot; a
+   current-source pull-up on B with a VSS-referenced NMOS input gave 1.25 to
+   1.9 at 100 to 200 nA a stage, because B then rises at that current; a
+   short inverter PMOS behind a 500 nA current limit gave 1.09 at ss_cold
+   but drew 360 to 480 nA a stage at tt and slowed tt and ff_hot to 1.12 to
+   1.14; an inverter PMOS of 0.42 x 0.6 um gave 1.118 and 1.105 at ss_cold
+   on the extracted core, with 0.252 V of onset margin at ff_hot.
+
+Thresholds not recentred
+   The plan expected the faster latch to lower every threshold at code 8 by
+   up to 15% and raised R_sh to about 160 kohm to recentre them. With the
+   inverter sized for its offset, V_dyn fell little, and the thresholds at
+   code 8 came out +7.8, +4.7, -1.6 and -4.7% at tt (thresholds bench,
+   extracted core), so R_sh stays 132 kohm. Stage 1's dV could not rise much
+   anyway, because the model's own Q[0] threshold at 27 C and 1.8 V on the
+   ss process already reads +13.4%, against 20%.
+
 Filter node memory after a large pulse
    With two Cf units on stages 3 and 4 the falling-amplitude part of the
    function sequence read 1111 for 0.65 V after 0.95 V and 0111 for 0.41 V
@@ -412,6 +462,42 @@ Long commands that ngspice cuts
    alters left are the function sequence's VMON source (944 characters)
    and the model bench's marks (965).
 
+Two latches flipped in one time step
+   With the stronger latch, the monotonic bench at ff_hot read 1111 for
+   0.484 V, 0.33 V below stage 4's threshold: in the time step in which
+   stage 3 regenerated, node A of stage 4 fell with it, although its gate
+   stayed 43 mV below VR. Trials ran with device bypass and trtol 15. The
+   same bisection with the defaults gave stage 3's threshold 3% higher and
+   no such flip. trtol 10 with reltol 5e-4 gave the defaults' thresholds at
+   the cost of the faster options, so trials now run with those. The
+   function sequence and the other runs that rely on the timers keep the
+   defaults.
+
+Codes read sooner after a pulse
+   With the faster latch, thresholds bisected in ten steps read the same at
+   every corner whether the code was read 40, 60, 80 or 150 ns after the
+   pulse ended, so pulse trials read it 60 ns after. The function sequence
+   keeps 150 ns between a pulse and its read, and with it the spacing of its
+   pulses: at 60 ns the falling-amplitude part read 1111 for 0.65 V after
+   0.95 V at tt, -20 C, 1.98 V after trim, because stage 4's filter node had
+   90 ns less to recover from the large pulse.
+
+A retry that fails too
+   At ss with 27 C and 1.8 V and codes 7, 8, 8, 8, after a run of trials,
+   the operating point was no solution, and the retry with gminsteps=20
+   ended with source stepping failed. Each failed trial now runs again with
+   gminsteps=20 and then with 3,000 Newton iterations, which solved it.
+   ngspice starts an operating point from its last solution, so the case
+   did not appear when the same trial ran first in a session.
+
+Newton's iteration limit
+   The operating point of a mismatch sample took 847 iterations and 1.8 s:
+   Newton gave up after 500 and dynamic gmin stepping finished in about 350.
+   Nominal tt converges in about 120, and ss_cold and ff_hot fall back to
+   gmin stepping as the samples do. With itl1=150 the monotonic bench took
+   134, 131 and 121 CPU-s for tt samples 1 to 3 against 232, 104 and 139 CPU-s,
+   with the same codes and transitions.
+
 Model and control logic
 -----------------------
 
@@ -467,3 +553,21 @@ Bursts stepped over
    which at 15 ms rounds by up to 50 ns, so a burst runs 1 us past its last
    read.
 
+The model measured on every stage
+   The model took measured parameters for stage 1 only, so its Q[1] to Q[3]
+   thresholds at 50 ns read 8 to 15% above the transistors'. The model bench
+   now bisects and fits every stage at the corner (two fit trials a stage and
+   one negative trial for all four), with the filter diode's slope, the
+   clamp level and the latch's switching level per stage, and its Q[1] to
+   Q[3] thresholds came within 5% of the transistors' at every corner. The
+   model still regenerates as soon as node A passes its switching level and
+   leaves out the time that node B takes to rise, so it understates the
+   extra amplitude of a 25 ns pulse (1.05 to 1.06 times the 50 ns threshold
+   where the transistors need 1.08 to 1.14); its Q[0] threshold at 25 ns
+   stays within 5% of the transistors'.
+
+A model bench that its fault reruns whole
+   The planted fault on stage 1's R_sh reruns its row's bench at every
+   corner. With every stage measured, that bench took about 100 CPU-s a
+   corner, so the model's own Q[0] threshold at 27 C and 1.8 V, the row the
+   fault must fail, moved to a bench of its own.

@@ -76,16 +76,18 @@ WAKE_WINDOW = (200 * NS, 1000 * NS)
 # Going straight to gmin stepping (noopiter) saves about 500 iterations wherever Newton gives up, but
 # with device bypass it let the latches of three stages of tt sample 6 set as CLR fell, before any
 # pulse, in every trial; Newton first gives that sample plain thresholds, so noopiter is not used.
-# Device bypass and a looser truncation error take a pulse trial from about 2.2 to 1.3 CPU-s. With
-# trtol 15 and the default reltol, the latch of stage 4 once flipped in the same time step as stage 3's
-# regenerated at ff_hot, 0.33 V below its own threshold, and stage 3's bisected threshold came out 3%
-# low. With trtol 10 and reltol 5e-4 the bisections at ff_hot gave the defaults' thresholds at the
-# same cost. Bypass moves the schmitt edges of the wake and clear-hold timers (the end of the wake
+# Device bypass and a looser truncation error (trtol 15 for 7) take a pulse trial from about 2.2 to
+# 1.3 CPU-s. They move the schmitt edges of the wake and clear-hold timers (the end of the wake
 # interval by about 95 ns at tt), so a run that relies on those edges goes back to the defaults.
-OPTIONS = ".option noinit klu itl1=150 bypass=1 trtol=10 reltol=5e-4"
+# With the faster latch they also once let stage 4's latch flip in the time step in which stage 3's
+# regenerated, at ff_hot with its gate 43 mV below VR, which made a reversal in the monotonic bench.
+# Tighter tolerances that prevented it there doubled the cost of a trial at tt, so every pulse trial
+# instead checks that each stage that sets had its gate above its VR at rest (SET_MARGIN), and runs
+# again with the defaults if one did not.
+OPTIONS = ".option noinit klu itl1=150 bypass=1 trtol=15"
 # each retry as the options that it sets and the options that undo them, tried in turn
 RETRY_OPTIONS = (("gminsteps=20", "gminsteps=1"), ("itl1=3000", "itl1=150"))
-TIMER_OPTIONS = ("bypass=0 trtol=7 reltol=1e-3", "bypass=1 trtol=10 reltol=5e-4")
+TIMER_OPTIONS = ("bypass=0 trtol=7", "bypass=1 trtol=15")
 
 # main bias lines, each with one solution, that hold still at a trial's start
 CHECKED = ("ibias", "ref_gate", "xdut.vbp", *(f"xdut.{line}{stage}" for line in ("vb", "vr") for stage in range(1, 5)),
@@ -96,6 +98,10 @@ CHECKED = ("ibias", "ref_gate", "xdut.vbp", *(f"xdut.{line}{stage}" for line in 
 # RETRY_OPTIONS in turn, and fails if none of them helps.
 CHECK_TIME = 10 * NS
 CHECK_DRIFT = 0.01
+
+# A stage sets only once its sense NMOS outweighs the keeper, which the replica at VR marks, so a set
+# stage whose gate stayed this far below its VR at rest shows a step that the simulator got wrong.
+SET_MARGIN = 0.0
 
 OUTPUTS = ("q0", "q1", "q2", "q3")
 REFERENCE, REPLICA = "xdut.vb1", "xdut.vr1"
@@ -213,7 +219,10 @@ class Trials:
         self.session = session
         self.vdd = SEARCH_VDD if search else setup.vdd
         self.vmon = SEARCH_VDD if search else setup.vmon
-        self.probes = {"gate": gate_probe(setup.netlist), "reference": REFERENCE, "replica": REPLICA}
+        gate = gate_probe(setup.netlist)
+        self.probes = {"gate": gate, "reference": REFERENCE, "replica": REPLICA}
+        self.gates = [gate.replace("xs1", f"xs{stage}", 1) for stage in range(1, len(TARGETS) + 1)]
+        self.replicas = [f"xdut.vr{stage}" for stage in range(1, len(TARGETS) + 1)]
         self.session.load(write_deck(setup, "search" if search else "corner", f".include {TRIAL}\n{extra}", search))
         self.sources = {}
         self.timers = False
@@ -284,10 +293,12 @@ class Trials:
                                       self.vdd)
             if any(early) and not timers:
                 log(f"latches read {measure.code_text(early)} at {armed / NS:.0f} ns, before any excursion, so the trial "
-                    f"runs again with {TIMER_OPTIONS[0]}")
+                    f"runs again with {TIMER_OPTIONS[0]} and step marks over the clear hold")
                 self.count -= 1
                 self.rechecked += 1
-                return self.run(codes, vmon, stop, reads, probes, clear, power_down, largest, True, marks, armed)
+                releases = [time for (time, level), (_, before) in zip(clear[1:], clear) if before and not level]
+                hold = sequence.marks(releases, sequence.HOLD_MARK_SPACING, *sequence.HOLD_MARK_WINDOW)
+                return self.run(codes, vmon, stop, reads, probes, clear, power_down, largest, True, (*marks, *hold), armed)
             if any(early):
                 log(f"latches read {measure.code_text(early)} at {armed / NS:.0f} ns, before any excursion, with {TIMER_OPTIONS[0]}")
         waves = {probe: self.session.vector(f"v({node})") for probe, node in nodes.items()}
@@ -315,7 +326,16 @@ class Trials:
 
     def pulse(self, amplitude, codes, width=WIDTH):
         read = T_PULSE + RISE + flat_top(width) + FALL + (READ if amplitude > 0 else LATE_READ)
-        (bits,), _, _ = self.run(codes, self.excursion(amplitude, width=width), read + 5 * NS, [read], armed=ARMED)
+        vmon = self.excursion(amplitude, width=width)
+        (bits,), times, waves = self.run(codes, vmon, read + 5 * NS, [read], self.gates + self.replicas, armed=ARMED)
+        wrong = unfounded_sets(times, bits, [waves[gate] for gate in self.gates], [waves[line] for line in self.replicas],
+                               T_PULSE, read)
+        if wrong and not self.timers:
+            log(f"stages {', '.join(str(stage + 1) for stage in wrong)} set at {amplitude:.4f} V with the gate below VR, so the "
+                f"trial runs again with {TIMER_OPTIONS[0]}")
+            self.count -= 1
+            self.rechecked += 1
+            (bits,), _, _ = self.run(codes, vmon, read + 5 * NS, [read], armed=ARMED, timers=True)
         if amplitude > 0:
             self.record.append(Trial(amplitude, tuple(codes), bits))
         return bits
@@ -384,6 +404,24 @@ class Trials:
         return bits, gate_share(times, waves, T_PULSE, read)
 
 
+def unfounded_sets(times, bits, gates, replicas, start, stop, margin=SET_MARGIN):
+    """Stages that read set although their gate never rose above their VR at rest (taken 2 ns before start) by margin."""
+    if not len(bits) == len(gates) == len(replicas):
+        raise measure.MeasureError(f"{len(bits)} bits for {len(gates)} gates and {len(replicas)} replicas")
+    wrong = []
+    for stage, (bit, gate, replica) in enumerate(zip(bits, gates, replicas)):
+        if not bit:
+            continue
+        rest = measure.value_at(times, replica, start - 2 * NS, f"VR of stage {stage + 1}")
+        window = [value for time, value in zip(times, gate) if start <= time <= stop]
+        if not window:
+            raise measure.MeasureError(f"the gate of stage {stage + 1} has no point from {start / NS:g} to {stop / NS:g} ns")
+        peak = max(window)
+        if peak - rest < margin:
+            wrong.append(stage)
+    return wrong
+
+
 def flat_top(width):
     """The flat top of a pulse whose width is taken between the middles of its edges."""
     top = width - (RISE + FALL) / 2
@@ -420,7 +458,7 @@ def function_marker():
     'missing }' in one of twelve identical runs, so these breakpoints come with the deck, as they do
     in the function deck.
     """
-    return sequence.marker(sequence.releases(sequence.build()))
+    return sequence.sequence_marker(sequence.build())
 
 
 def function_errors(trials, codes):

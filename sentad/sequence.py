@@ -28,6 +28,11 @@ ALTERNATE_CODE = 15
 # a 20 ns step can jump across; the rest of such a run takes 20 ns steps.
 WAKE_MARK_SPACING = 5 * NS
 WAKE_MARK_SPAN = 1005 * NS
+# The clear hold releases the latches 90 to 145 ns after CLR falls, on an internal schmitt edge. A
+# step of 6 ns across it set stage 4's latch at ff, -20 C, 1.62 V, so runs across a clear carry
+# breakpoints HOLD_MARK_SPACING apart over HOLD_MARK_WINDOW after each CLR release.
+HOLD_MARK_SPACING = 2 * NS
+HOLD_MARK_WINDOW = (70 * NS, 170 * NS)
 # the wake-up deck releases PD at this time in every trial
 WAKEUP_RELEASE = 2001 * NS
 
@@ -172,10 +177,25 @@ def releases(timeline):
     return [time for (time, level), (_, before) in zip(timeline.power_down[1:], timeline.power_down) if before and not level]
 
 
+def clear_releases(timeline):
+    """The CLR release times of a timeline."""
+    return [time for (time, level), (_, before) in zip(timeline.clear[1:], timeline.clear) if before and not level]
+
+
+def marks(times, spacing=WAKE_MARK_SPACING, start=0.0, stop=WAKE_MARK_SPAN):
+    """Breakpoints spacing apart from start to stop after each of the times."""
+    steps = range(round(start / spacing), round(stop / spacing))
+    return [time + step * spacing for time in times for step in steps]
+
+
 def marker(times, spacing=WAKE_MARK_SPACING, start=0.0, stop=WAKE_MARK_SPAN):
     """SPICE lines of a zero-volt source with breakpoints spacing apart from start to stop after each of the times."""
-    steps = range(round(start / spacing), round(stop / spacing))
-    return mark_source([time + step * spacing for time in times for step in steps])
+    return mark_source(marks(times, spacing, start, stop))
+
+
+def sequence_marker(timeline):
+    """The marker source of a timeline: over the wake interval after each PD release and the clear hold after each CLR release."""
+    return mark_source(marks(releases(timeline)) + marks(clear_releases(timeline), HOLD_MARK_SPACING, *HOLD_MARK_WINDOW))
 
 
 def mark_source(marks):
@@ -192,4 +212,4 @@ if __name__ == "__main__":
         print(marker([WAKEUP_RELEASE]), end="")
     else:
         timeline = build()
-        print(sources(timeline) + marker(releases(timeline)) + read_table(timeline) + f"tran 5n {_time(timeline.stop)} 0 20n")
+        print(sources(timeline) + sequence_marker(timeline) + read_table(timeline) + f"tran 5n {_time(timeline.stop)} 0 20n")

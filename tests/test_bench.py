@@ -2,6 +2,8 @@ import math
 
 import pytest
 
+from sentad.measure import MeasureError
+
 from sentad.spice import SpiceError
 from sentad import bench, measure, sequence
 
@@ -131,9 +133,10 @@ def test_gate_probe_needs_the_netlist(tmp_path):
 class RecordingSession:
     """high nodes rise at the excursion; early nodes are high from the start, for as many runs as listed."""
 
-    def __init__(self, high=(), moving=(), early=(), failing=0):
+    def __init__(self, high=(), moving=(), early=(), failing=0, levels=None):
         self.commands, self.high, self.times = [], set(high), [index * NS for index in range(500)]
         self.moving, self.early, self.failing = list(moving), list(early), failing
+        self.levels = dict(levels or {})
 
     def load(self, path):
         self.deck = path.read_text()
@@ -157,6 +160,8 @@ class RecordingSession:
         if name in self.early:
             self.early.remove(name)
             return [1.8] * len(self.times)
+        if name in self.levels:
+            return [self.levels[name]] * len(self.times)
         return [1.8 if name in self.high and time >= bench.T_PULSE else 0.0 for time in self.times]
 
 
@@ -173,7 +178,44 @@ def test_trial_loads_codes_and_reads_bits(tmp_path):
     alters = [command for command in session.commands if "xtrim1_" in command]
     assert alters == ["alter @v.xtrim1_0.vdrive[pwl] = [ 0 1.62 1 1.62 ]", "alter @v.xtrim1_1.vdrive[pwl] = [ 0 0 1 0 ]",
                       "alter @v.xtrim1_2.vdrive[pwl] = [ 0 1.62 1 1.62 ]", "alter @v.xtrim1_3.vdrive[pwl] = [ 0 0 1 0 ]"]
-    assert "v(xdut.xcore.xs1.g)" not in session.saved
+    assert all(f"v(xdut.xcore.xs{stage}.g)" in session.saved and f"v(xdut.vr{stage})" in session.saved for stage in range(1, 5))
+
+
+def test_a_stage_set_with_its_gate_below_vr_runs_the_trial_again_with_default_tolerances(tmp_path):
+    session = RecordingSession(high=["v(q3)", "v(xdut.xcore.xs4.g)"], levels={"v(xdut.vr4)": 1.9})
+    trials = trials_on(tmp_path, session)
+    assert trials.pulse(0.5, [8] * 4) == (0, 0, 0, 1)
+    assert "option " + bench.TIMER_OPTIONS[0] in session.commands
+    assert trials.count == 1 and trials.rechecked == 1
+
+
+def test_a_stage_set_with_its_gate_above_vr_stands(tmp_path):
+    session = RecordingSession(high=["v(q3)", "v(xdut.xcore.xs4.g)"], levels={"v(xdut.vr4)": 0.6})
+    trials = trials_on(tmp_path, session)
+    assert trials.pulse(0.5, [8] * 4) == (0, 0, 0, 1)
+    assert not any(command.startswith("option") for command in session.commands)
+    assert trials.rechecked == 0
+
+
+@pytest.mark.parametrize("gates, wrong", [
+    ((0.70, 0.60), [1]),
+    ((0.60, 0.70), [0]),
+])
+def test_unfounded_sets_names_the_set_stage_whose_gate_stayed_below_its_replica(gates, wrong):
+    times = [index * NS for index in range(300)]
+    replicas = [[0.65] * len(times)] * 2
+    waves = [[peak if time >= bench.T_PULSE else 0.5 for time in times] for peak in gates]
+    assert bench.unfounded_sets(times, (1, 1), waves, replicas, bench.T_PULSE, 280 * NS) == wrong
+    # a stage that reads clear is never named
+    assert bench.unfounded_sets(times, (0, 0), waves, replicas, bench.T_PULSE, 280 * NS) == []
+
+
+def test_unfounded_sets_needs_a_gate_and_a_replica_for_every_bit():
+    times = [index * NS for index in range(300)]
+    with pytest.raises(MeasureError):
+        bench.unfounded_sets(times, (1, 0), [[0.7] * 300], [[0.6] * 300] * 2, bench.T_PULSE, 280 * NS)
+    with pytest.raises(MeasureError):
+        bench.unfounded_sets(times, (1,), [[0.7] * 300], [[0.6] * 299], bench.T_PULSE, 280 * NS)
 
 
 def test_timer_runs_go_back_to_the_default_options(tmp_path):

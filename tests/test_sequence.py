@@ -25,7 +25,7 @@ def test_function_deck_carries_the_generated_sequence(timeline):
     deck = (ROOT / "benches" / "function.sp").read_text()
     assert sequence.sources(timeline) in deck
     assert sequence.read_table(timeline) in deck
-    assert sequence.marker(sequence.releases(timeline)) in deck
+    assert sequence.sequence_marker(timeline) in deck
     assert f"tran 5n {timeline.stop / NS:.6g}n 0 20n" in deck
 
 
@@ -112,3 +112,13 @@ def test_rdy_is_read_low_while_held_clear_and_high_at_every_code_read(timeline):
 def test_mark_source_sorts_marks_and_keeps_each_once():
     text = sequence.mark_source([300 * NS, 100 * NS, 300 * NS, 200.0000001 * NS])
     assert text.startswith("vmark mark 0 pwl(0 0 100n 0 200n 0 300n 0)")
+
+
+def test_sequence_marks_cover_the_clear_hold_after_every_clear(timeline):
+    releases = sequence.clear_releases(timeline)
+    assert len(releases) == 14 and releases[0] == pytest.approx(301 * NS)
+    text = sequence.sequence_marker(timeline)
+    for release in releases:
+        for offset in (70, 120, 168):
+            assert f" {(release / NS) + offset:.6g}n 0" in text
+        assert f" {(release / NS) + 172:.6g}n 0" not in text
