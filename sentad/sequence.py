@@ -28,11 +28,12 @@ ALTERNATE_CODE = 15
 # a 20 ns step can jump across; the rest of such a run takes 20 ns steps.
 WAKE_MARK_SPACING = 5 * NS
 WAKE_MARK_SPAN = 1005 * NS
-# The clear hold releases the latches 90 to 145 ns after CLR falls, on an internal schmitt edge. A
-# step of 6 ns across it set stage 4's latch at ff, -20 C, 1.62 V, so runs across a clear carry
-# breakpoints HOLD_MARK_SPACING apart over HOLD_MARK_WINDOW after each CLR release.
-HOLD_MARK_SPACING = 2 * NS
-HOLD_MARK_WINDOW = (70 * NS, 170 * NS)
+# The clear hold releases the latches on an internal schmitt edge, 40 ns after CLR falls at ff, -20 C,
+# 1.62 V and up to 145 ns at ss_cold. A step of 6 ns across it set stage 4's latch at ff, -20 C,
+# 1.62 V, so runs across a clear carry breakpoints HOLD_MARK_SPACING apart over HOLD_MARK_WINDOW
+# after each CLR release.
+HOLD_MARK_SPACING = 3 * NS
+HOLD_MARK_WINDOW = (20 * NS, 161 * NS)
 # the wake-up deck releases PD at this time in every trial
 WAKEUP_RELEASE = 2001 * NS
 

@@ -119,6 +119,7 @@ def test_sequence_marks_cover_the_clear_hold_after_every_clear(timeline):
     assert len(releases) == 14 and releases[0] == pytest.approx(301 * NS)
     text = sequence.sequence_marker(timeline)
     for release in releases:
-        for offset in (70, 120, 168):
+        for offset in (21, 90, 159):
             assert f" {(release / NS) + offset:.6g}n 0" in text
-        assert f" {(release / NS) + 172:.6g}n 0" not in text
+        assert f" {(release / NS) + 162:.6g}n 0" not in text
+        assert f" {(release / NS) + 18:.6g}n 0" not in text

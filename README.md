@@ -139,7 +139,10 @@ DRC, LVS and extraction, and the wake-up crossing). CI runs `.ci/run`, which
 installs what it needs, calls `make test`, prints its wall time and the CPU
 time of its children and the open items, and ends with each configuration's
 verdict and any failed item that is not open (the whole output stays in
-build/ci.log).
+build/ci.log). After the sign-off, `.ci/run` also prints the trim reach of
+each stage at ff_hot against its untrimmed error less three sigma of its
+mismatch (`python3 -m sentad.reach build/signoff/sentad/spec`), from the
+same run's rejection bench and 30 mismatch samples.
 
 Three targets are not part of CI. `make crossed` runs the configurations in
 signoff/crossed at the corner crossings that the locked corners do not
@@ -211,7 +214,7 @@ that fails runs again with the default tolerances (none in the CI run).
 | models/sentad.va | Verilog-A model of the macro, compiled by OpenVAF |
 | rtl/sentad_ctrl.sv | the synchronous controller beside the macro |
 | benches/ | ngspice decks and the command benches, benches/core.sp for the drawn core alone |
-| sentad/ | the benches' Python: ngspice session, bisection, code reading, shares, the model's parameter fits, the controller's and the flow's checks, the production trim search (sentad/trim.py), the model records and the datasheet plots |
+| sentad/ | the benches' Python: ngspice session, bisection, code reading, shares, the latch's device matching and onset (sentad/latch.py), the model's parameter fits, the controller's and the flow's checks, the production trim search (sentad/trim.py), the trim reach table (sentad/reach.py), the model records and the datasheet plots |
 | layout/sentad_core.tcl | the core drawn from the kit's device generators, and layout/plot.py for its picture |
 | signoff/ | sign-off configurations of the macro and the drawn core, the specification's locked limits and the open items |
 | signoff/crossed/ | configurations at the corner crossings, run once outside CI |
