@@ -18,6 +18,14 @@ steals a share of the coupled charge on fast edges, and the mirror ratio and
 a MIM divider on the gate set the stage's threshold. The stages detect
 0.20, 0.32, 0.50 and 0.80 V.
 
+The latch node rests at a PMOS clamp near 1.1 V and regenerates once the
+sense current has pulled it about 0.3 to 0.5 V lower, where the latch
+inverter switches. That point stays at least 0.25 V below the clamp with
+three sigma of mismatch, so no latch rests set, and the latch decides
+within about 40 ns of a pulse's end. A threshold therefore depends little
+on the pulse width: a pulse 25 ns wide needs 3 to 9% more amplitude than a
+50 ns one at tt and ff_hot, and up to 12.4% at ss_cold.
+
 The synchronous controller sentad_ctrl sits beside the macro in the SoC
 clock domain. It sequences power-down, turns a firmware clear request into a
 CLR pulse, loads the trim codes and reports the code and a sticky event.
@@ -136,8 +144,9 @@ corner's own supply and temperature, and after trim over each process at
 -20 and 85 C and 1.62 and 1.98 V. The typical column is tt at 27 C and
 1.8 V. Sources: R is the rejection bench, T the trim bench, M the monotonic
 bench, S the supply deck, H the thresholds bench, W the wake-up deck, D the
-model bench, all in the CI run, on the extracted core with the bias block
-as schematic (D compares the model with them).
+model bench, P the width bench and L the latch bench, all in the signoff run
+before the final CI run, on the extracted core with the bias block as
+schematic (D compares the model with them).
 
 .. list-table::
    :header-rows: 1
@@ -150,62 +159,62 @@ as schematic (D compares the model with them).
      - Unit
      - Source
    * - Q[0] threshold, code 8
-     - 0.197
-     - 0.216
-     - 0.241
+     - 0.191
+     - 0.209
+     - 0.228
      - V
      - R
    * - Q[1] threshold, code 8
      - 0.295
-     - 0.335
-     - 0.375
+     - 0.325
+     - 0.355
      - V
      - R
    * - Q[2] threshold, code 8
      - 0.445
      - 0.492
-     - 0.570
+     - 0.539
      - V
      - R
    * - Q[3] threshold, code 8
      - 0.688
-     - 0.788
-     - 0.888
+     - 0.763
+     - 0.838
      - V
      - R
    * - Q[0] threshold error after trim
-     - -7.8
-     - -1.6
+     - -4.7
      - +4.7
+     - +7.8
      - %
      - T, M
    * - Q[1] threshold error after trim
-     - -1.6
-     - +4.7
-     - +7.8
+     - -4.7
+     - +1.6
+     - +1.6
      - %
      - T, M
    * - Q[2] threshold error after trim
      - -4.7
      - -1.6
-     - +4.7
+     - +1.6
      - %
      - T, M
    * - Q[3] threshold error after trim
-     - -7.8
-     - -1.6
-     - +7.8
+     - -4.7
+     - -4.7
+     - +4.7
      - %
      - T, M
    * - Largest trimmed error under mismatch, 10 samples at tt
-     - -10.9
+     - -14.1
      -
      - +4.7
      - %
      - M
    * - Threshold sigma over mean before trim, Q[0] to Q[3], 30 samples at tt
      -
-     - 6.4, 10.2, 8.0, 8.4
+     - 7.0, 9.7, 6.5, 7.5
      -
      - %
      - H
@@ -228,26 +237,26 @@ as schematic (D compares the model with them).
      - codes
      - R
    * - Peak gate share of dV_1 for the ramp
-     - 0.55
-     - 0.69
-     - 0.86
+     - 0.57
+     - 0.63
+     - 0.78
      -
      - R
    * - Peak gate share of dV_1 for a 100 mV step
-     - 0.68
-     - 0.70
-     - 0.76
+     - 0.63
+     - 0.63
+     - 0.67
      -
      - R
    * - tau_G of stage 1
-     - 223
-     - 276
-     - 337
+     - 234
+     - 281
+     - 345
      - ns
      - R
    * - Armed current, VDD and IBIAS
      -
-     - 13.22
+     - 13.23
      - 20
      - uA
      - S
@@ -264,11 +273,53 @@ as schematic (D compares the model with them).
      - bits
      - W
    * - Model Q[0] threshold against the transistors
-     - -0.8
-     - +1.7
-     - +3.2
+     - -3.6
+     - -1.5
+     - +1.3
      - %
      - D
+   * - Model Q[1] to Q[3] thresholds against the transistors
+     - -4.4
+     - -2.1 to -1.2
+     - +2.0
+     - %
+     - D
+   * - Q[0] threshold of a 25 ns pulse over that of a 50 ns pulse, code 8
+     - +5.5
+     - +8.7
+     - +12.4
+     - %
+     - P
+   * - Q[3] threshold of a 25 ns pulse over that of a 50 ns pulse, code 8
+     - +3.0
+     - +6.8
+     - +11.8
+     - %
+     - P
+   * - Model Q[0] threshold at 25 ns against the transistors
+     - -6.2
+     - -4.1
+     - -3.0
+     - %
+     - D
+   * - Start of regeneration below the latch clamp, three-sigma point of the latch devices
+     - 0.270
+     - 0.392
+     - 0.549
+     - V
+     - L
+   * - Sense current over the keeper current at the trip of a slow gate ramp
+     - +0.37
+     - +0.37
+     - +0.43
+     - %
+     - L
+   * - Lowest untrimmed error that code 15 corrects, Q[0] to Q[3], ff_hot
+     -
+     - -38.5, -38.5, -38.5, -40.3
+     -
+     - %
+     - R
 
 The maximum of the two current rows and of the counts is the
 specification's limit.
@@ -447,8 +498,9 @@ code's threshold and the next decides the nearer. It asks the tester for each
 pulse on its standard output (stage, code, amplitude and the four codes to
 apply) and reads ``set`` or ``clear``, or takes the answers from a file, and
 writes the four codes only once every stage is found. The tester holds CLR at
-least 500 ns after each code change, waits for RDY and reads Q 150 ns after
-the pulse. The trim bench runs the same search on the simulated macro.
+least 500 ns after each code change, waits for RDY and reads Q 60 ns or more
+after the pulse. The trim bench runs the same search on the simulated macro
+and reads Q 60 ns after each pulse.
 
 A threshold follows K (2.75 + code), so a step is about 9% of the threshold
 at code 8 and the nearest code leaves up to about 4.5%.
@@ -472,24 +524,34 @@ sentad/records.py writes (``make records``).
 
 .. figure:: trim_curves.png
 
-   Threshold of each stage against its code at tt (model records, stage 1
-   with the parameters that the model bench measures on the extracted core
-   at tt, stages 2 to 4 with the model's defaults).
+   Threshold of each stage against its code at tt (model records, every
+   stage with the parameters that the model bench measures on the extracted
+   core at tt).
+
+.. figure:: threshold_width.png
+
+   Q[0] and Q[3] thresholds at code 8 against pulse width at tt: the model's
+   curves (model records) and the transistors' thresholds at 25 and 50 ns
+   (width bench, CI run, extracted core and bias schematic).
 
 .. figure:: sentad_core_layout.png
 
-   The drawn core, 47,689 um2.
+   The drawn core, 43,794 um2.
 
 Open items
 ----------
 
-Three stretch and plan figures are not met. They are listed with their
+Four project, stretch and plan figures are not met. They are listed with their
 reasons in the project's open items and gate nothing.
 
-- The threshold sigma before trim is 6.4, 10.2, 8.0 and 8.4% against the
+- A pulse 25 ns wide needs 12.4% (Q[0]) and 11.8% (Q[3]) more amplitude
+  than a 50 ns one at ss_cold, against 10% in the project's width rows,
+  after the recorded attempts of the design notes. At tt and ff_hot it needs
+  at most 8.7%.
+- The threshold sigma before trim is 7.0, 9.7, 6.5 and 7.5% against the
   specification's stretch aim of 5%, after three recorded attempts. The
   trim corrects it, and every trimmed mismatch sample lies within 20%.
-- tau_G of stage 1 reaches 337 ns at ss_cold against the planned 300 ns,
+- tau_G of stage 1 reaches 345 ns at ss_cold against the planned 300 ns,
   while the ramp, step and negative-pulse rows are met at every corner.
 - A trim step is about 9% of the threshold at code 8, against the plan's
   5.5%, because the trim must correct at least -35% of untrimmed error

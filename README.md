@@ -40,68 +40,90 @@ every row below is simulated on its extracted netlist.
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` on a clean clone, 127
-CPU-minutes and 21 minutes on 8 cores), which ended SIGNOFF PASS on every
-configuration.
-sentad_core is simulated from its extracted netlist (Magic, capacitance only) and sentad_bias, which is not drawn, from its schematic with
-junction areas and estimated wire loads. The limits are the specification's.
-The margin is the limit over the worst figure, given where the limit is not a
-count of zero.
+The figures below come from the last signoff run of every configuration
+before the final CI run (`make test`, the same design and benches), whose
+CPU time is given under Simulation time. sentad_core is simulated from its
+extracted netlist (Magic, capacitance only) and sentad_bias, which is not
+drawn, from its schematic with junction areas and estimated wire loads. The
+limits are the specification's. The margin is the limit over the worst
+figure, given where the limit is not a count of zero.
 
 | Row | Limit | Worst figure | Where | Margin |
 |---|---|---|---|---|
 | function_tt | 0 wrong codes | 0 of 17 codes and 47 RDY levels wrong | tt, code 8 | |
 | function_trimmed | 0 wrong codes | 0 | every corner, supply and temperature | |
-| thr1_trimmed | within 20% | -7.8% (range -7.8 to +4.7%) | ss_cold, -20 C, 1.98 V | 2.6 |
-| thr2_trimmed | within 20% | +7.8% (range -1.6 to +7.8%) | tt, -20 C, 1.62 V | 2.6 |
-| thr3_trimmed | within 20% | -4.7% and +4.7% | tt, -20 C, 1.62 V | 4.3 |
-| thr4_trimmed | within 20% | -7.8% and +7.8% | ss_cold, -20 C, 1.98 V | 2.6 |
-| untrimmed error (printed) | none | +7.8, +4.7, -1.6, -1.6% at tt; +20.3, +17.2, +14.1, +10.9% at ss_cold; -1.6, -7.8, -10.9, -14.1% at ff_hot | code 8, each corner's own supply and temperature | |
+| thr1_trimmed | within 20% | +7.8% (range -4.7 to +7.8%) | tt, 85 C, 1.62 V | 2.6 |
+| thr2_trimmed | within 20% | -4.7% (range -4.7 to +1.6%) | ss_cold, -20 C, 1.98 V | 4.3 |
+| thr3_trimmed | within 20% | -4.7% (range -4.7 to +1.6%) | ss_cold, -20 C, 1.98 V | 4.3 |
+| thr4_trimmed | within 20% | -4.7% and +4.7% | tt, -20 C, 1.98 V and ss_cold, -20 C, 1.62 V | 4.3 |
+| untrimmed error (printed) | none | +4.7, +1.6, -1.6, -4.7% at tt; +14.1, +10.9, +7.8, +4.7% at ss_cold; -4.7, -7.8, -10.9, -14.1% at ff_hot | code 8, each corner's own supply and temperature | |
 | code_monotonic | 0 codes | 0 | every corner | |
-| negative_immunity | 0 codes | 0 (gate share after the return edge 0.58 to 0.74) | every corner | |
+| negative_immunity | 0 codes | 0 (gate share after the return edge 0.52 to 0.72) | every corner | |
 | code_monotonic_mismatch | 0 codes | 0 | tt, 10 samples | |
 | negative_immunity_mismatch | 0 codes | 0 | tt, 10 samples | |
-| ramp_rejection | 0 codes | 0 (gate share 0.55 to 0.86) | every corner | |
-| step_rejection | 0 codes | 0 (gate share 0.68 to 0.76) | every corner | |
+| ramp_rejection | 0 codes | 0 (gate share 0.57 to 0.78) | every corner | |
+| step_rejection | 0 codes | 0 (gate share 0.63 to 0.67) | every corner | |
 | wakeup_code | 0 bits | 0 | every corner | |
 | wakeup_armed | 0 trials | 0 | every corner | |
-| armed_current | at most 20 uA | 13.22 uA | tt | 1.51 |
+| armed_current | at most 20 uA | 13.23 uA | tt | 1.51 |
 | pd_current | at most 200 nA | 13.4 nA | tt, reference left on | 15 |
-| model_agreement | within 10% | +3.2% (range -0.8 to +3.2%) | ss_cold, model against extracted core | 3.1 |
+| model_agreement | within 10% | -3.6% (range -3.6 to +1.3%) | ff_hot, model against extracted core | 2.8 |
 | ctrl_bench | 0 failures | 0 | controller around the model | |
 | ctrl_reset | 0 unknown outputs | 0 | Icarus | |
 | flow_route | 0 violations | 0 | ORFS sky130hd | |
 | flow_derate | at least 5% | 5% | ORFS sky130hd | |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 13.20 and 0.64 ns | ss_100C_1v60, 50 MHz | |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 15.10 and 0.19 ns | ff_n40C_1v95, 50 MHz | |
-| thr1_sigma to thr4_sigma (stretch) | at most 5% | 6.4, 10.2, 8.0, 8.4% | tt, 30 samples, code 8 | missed |
+| thr1_sigma to thr4_sigma (stretch) | at most 5% | 7.0, 9.7, 6.5, 7.5% | tt, 30 samples, code 8 | missed |
 
 The project adds rows of its own.
 
 | Row | Limit | Worst figure | Where | Margin |
 |---|---|---|---|---|
-| thr1_mid_code to thr4_mid_code | within 20% | +7.8, +4.7, -1.6, -1.6% | tt, code 8 | 2.6 |
-| trimmed_mismatch | within 20% | -10.9% | tt, 10 samples, each trimmed | 1.8 |
+| thr1_mid_code to thr4_mid_code | within 20% | +4.7, +1.6, -1.6, -4.7% | tt, code 8 | 4.3 |
+| trimmed_mismatch | within 20% | -14.1% | tt, 10 samples, each trimmed | 1.4 |
 | negative_overlap | 0 bits | 0 | every corner, pulses 45 and 20 ns before each corner's own bypass edge | |
-| model_own_thr1 | within 20% | +17.3% (range +0.2 to +17.3%) | ss process at 27 C and 1.8 V, model | 1.16 |
+| model_own_thr1 | within 20% | +10.3% (range -5.8 to +10.3%) | ss process at 27 C and 1.8 V, model | 1.9 |
+| model_thr2 to model_thr4 | within 10% | -4.3, -4.4, -4.2% | ff_hot, model against extracted core, 50 ns | 2.3 |
+| model_width_thr1 | within 10% | -6.2% (range -6.2 to -3.0%) | ff_hot, model against extracted core, Q[0] at 25 ns | 1.6 |
+| width_thr1 | within 10% | +12.4% (+8.7% at tt, +5.5% at ff_hot) | ss_cold, Q[0] at 25 ns over 50 ns, code 8 | missed (open item) |
+| width_thr4 | within 10% | +11.8% (+6.8% at tt, +3.0% at ff_hot) | ss_cold, Q[3] at 25 ns over 50 ns, code 8 | missed (open item) |
+| latch_feedback | at most 1% | 0.0018% | ff_hot, three-sigma point of the latch devices | 570 |
+| latch_onset | at least 0.25 V | 0.270 V (0.392 V at tt, 0.549 V at ss_cold) | ff_hot, three-sigma point of the latch devices | 1.08 |
+| latch_trip | within 1% | +0.43% (range +0.37 to +0.43%) | ss_cold, slow gate ramp | 2.3 |
 | core_codes (drawn core alone) | 0 codes | 0 | every corner | |
 
+The trim reach is printed at ff_hot, where the untrimmed thresholds are
+lowest, against each stage's untrimmed error less three sigma of its
+mismatch (the 30 samples at tt): code 15 corrects down to -38.5, -38.5,
+-38.5 and -40.3% of untrimmed error, and the need is -25.6, -36.8, -30.4 and
+-36.7%, so every stage has 1.7 to 12.8 points of margin at a bisection step
+of 3.1%.
+
 The drawn core passes DRC (KLayout deck and Magic's full rules) and LVS with
-136 devices, covers 47,689 um2 and carries 2,024 fF of extracted wiring. The
-rejection bench prints tau_G of stage 1 as 276 ns at tt, 337 ns at ss_cold
-and 223 ns at ff_hot. The trim codes of the 10 mismatch samples all lie
+136 devices, covers 43,794 um2 and carries 1,891 fF of extracted wiring. The
+rejection bench prints tau_G of stage 1 as 281 ns at tt, 345 ns at ss_cold
+and 234 ns at ff_hot. The trim codes of the 10 mismatch samples all lie
 between 6 and 10. Each planted fault is caught: the exchanged divider counts
 of stages 2 and 3 fail function_tt, one Cf unit of stage 2 strapped to
 stage 3 fails LVS of the drawn core, stage 1's R_sh drawn at half length
-moves the model's own Q[0] threshold to -30 to -40% and fails
+moves the model's own Q[0] threshold to -37 to -45% and fails
 model_own_thr1, and a CLR pulse of one clock from the controller fails
 ctrl_bench.
 
+The latch node rests at its clamp (1.10 V at tt), and regeneration starts
+0.27 V below it at ff_hot even at the three-sigma point of the latch
+devices, so no latch rests set. A pulse 25 ns wide needs 6.8 to 8.7% more
+amplitude than a 50 ns one at tt and 3.0 to 5.5% at ff_hot. At ss_cold it
+needs 11.8 to 12.4% more, above the 10% of the width rows, because the latch
+inverter's PMOS conducts only late on a 1.62 V supply (design notes).
+
 The crossings of corners that the locked corners do not visit were run once
-outside CI (`make crossed`), and their results are in the design review. The
-one that failed and was mended, wake-up at ss, -20 C and 1.62 V with low
-resistors and capacitors, is kept in CI as the configuration
-sentad_wake_crossing, where wakeup_code and wakeup_armed are met.
+outside CI (`make crossed`) on the first release's latch, and their results
+are in the design review. The one that failed and was mended, wake-up at
+ss, -20 C and 1.62 V with low resistors and capacitors, is kept in CI as the
+configuration sentad_wake_crossing, where wakeup_code and wakeup_armed are
+met.
 
 ![Drawn sentad_core](doc/sentad_core_layout.png)
 
