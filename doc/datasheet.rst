@@ -144,9 +144,9 @@ corner's own supply and temperature, and after trim over each process at
 -20 and 85 C and 1.62 and 1.98 V. The typical column is tt at 27 C and
 1.8 V. Sources: R is the rejection bench, T the trim bench, M the monotonic
 bench, S the supply deck, H the thresholds bench, W the wake-up deck, D the
-model bench, P the width bench and L the latch bench, all in the signoff run
-before the final CI run, on the extracted core with the bias block as
-schematic (D compares the model with them).
+model bench, P the width bench and L the latch bench, all in the CI run, on
+the extracted core with the bias block as schematic (D compares the model
+with them).
 
 .. list-table::
    :header-rows: 1

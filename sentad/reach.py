@@ -1,12 +1,12 @@
 """Trim reach of each stage against its untrimmed error plus three sigma of mismatch, from a signoff run of the macro."""
 
 import argparse
-import csv
 import math
 import re
 import sys
 from pathlib import Path
 
+from . import plots
 from .bench import TARGETS
 
 STAGES = len(TARGETS)
@@ -39,11 +39,12 @@ def _read(path):
 
 def sigmas(values_csv):
     """Sigma over mean of each stage's threshold from the run's values.csv, as shares."""
-    found = {}
-    for row in csv.DictReader(_read(values_csv).splitlines()):
-        for stage in range(1, STAGES + 1):
-            if row.get("row") == SIGMA_ROW.format(stage=stage):
-                found[stage] = _number(row.get("value"), f"{row['row']} in {values_csv}")
+    try:
+        rows = plots.read_values(values_csv)
+    except plots.PlotError as error:
+        raise ReachError(str(error)) from None
+    names = {SIGMA_ROW.format(stage=stage): stage for stage in range(1, STAGES + 1)}
+    found = {names[row["row"]]: row["value"] for row in rows if row["row"] in names}
     missing = [SIGMA_ROW.format(stage=stage) for stage in range(1, STAGES + 1) if stage not in found]
     if missing:
         raise ReachError(f"{values_csv} has no row {', '.join(missing)}")

@@ -40,9 +40,10 @@ every row below is simulated on its extracted netlist.
 
 ## Results
 
-The figures below come from the last signoff run of every configuration
-before the final CI run (`make test`, the same design and benches), whose
-CPU time is given under Simulation time. sentad_core is simulated from its
+The figures below come from the CI run (`.ci/run` on a clean clone, 163
+CPU-minutes and 26 minutes on 8 cores), which ended SIGNOFF OPEN on the
+macro, with only the two width rows open at ss_cold, and SIGNOFF PASS on the
+other configurations. sentad_core is simulated from its
 extracted netlist (Magic, capacitance only) and sentad_bias, which is not
 drawn, from its schematic with junction areas and estimated wire loads. The
 limits are the specification's. The margin is the limit over the worst
@@ -189,21 +190,27 @@ signoff/pending, each with its reason and best figure.
 ## Simulation time
 
 A trial is one pulse from its own operating point with CLR asserted, about
-430 ns of transient. In the CI run, `.ci/run` took 127 CPU-minutes and
-21 minutes on 8 cores, within the 150 CPU-minute budget (two runs before it,
-with the same figures, took 131 and 144). The command benches
-report their own CPU time:
+340 ns of transient; the code is read 60 ns after the pulse ends. In the CI
+run, `.ci/run` took 163 CPU-minutes and 26 minutes on 8 cores, over the
+120 CPU-minutes that this part of the work aimed at and over the second
+release's 150 (open items). CPU time on this machine varies by more than a
+third between identical runs: the same 16-trial bisection of one mismatch
+sample took 42 to 70 CPU-s in runs one after the other on an otherwise idle
+machine. The command benches report their own CPU time:
 
 | Bench | Runs | CPU-minutes | Trials a run |
 |---|---|---|---|
-| trim | 12 | 31.3 | 20 for the search, 12 at the corner, the function sequence |
-| monotonic | 13 | 34.6 | 20 for the search, 12 transitions, 20 grid pulses, 4 negative pulses |
-| thresholds | 31 | 20.4 | 16 |
-| overlap | 3 | 8.3 | two long transients |
-| rejection | 3 | 5.1 | 20 for the search, 16 untrimmed, 3 long trials |
-| model | 3 | 3.5 | 5 at the corner and 5 at 27 C and 1.8 V for the threshold, 3 fit trials at each, the model's own bisections |
-| ctrl, ctrl_reset, flow | 1 each | 3.7 | the flow is nearly all of it |
-| function, wakeup, supply decks, faults, layout, the drawn core's checks and the wake crossing | | about 20 | |
+| trim | 12 | 41.0 | 20 for the search, 13 at the corner, the function sequence |
+| monotonic | 13 | 32.3 | 20 for the search, 12 transitions, 20 grid pulses, 4 negative pulses |
+| thresholds | 31 | 30.4 | 16 |
+| overlap | 3 | 11.3 | two long transients |
+| rejection | 3 | 7.6 | 20 for the search, 16 untrimmed, 16 at code 15, 3 long trials |
+| model | 3 | 5.6 | 28 to 36 on the transistors, 60 to 72 on the model |
+| model_own | 3 | 1.7 | 7 on the transistors, 12 on the model |
+| width | 3 | 2.9 | 22 |
+| latch | 3 | 2.5 | 14 runs on the core alone |
+| ctrl, ctrl_reset, flow | 1 each | 3.6 | the flow is nearly all of it |
+| function, wakeup, supply decks, faults, layout, the drawn core's checks, the wake crossing and pytest | | about 24 | |
 
 A search that ends next to an end of its bracket costs one or a few trials
 more than the counts above. The trim search uses the trim's linearity: four
@@ -211,20 +218,22 @@ pulses at the target find the boundary code and one more pulse decides the
 nearer of two codes, 5 trials a stage instead of 14. Bisections start over a
 bracket just wide enough for most thresholds at a 3.1% resolution, and grow
 by one bracket of the same width only where every trial falls on one side.
-Pulse trials run with device bypass and a looser truncation error
-(thresholds moved by at most 0.3%), and runs that depend on the wake or
-clear-hold timers keep the default options with step marks over those
-windows, from a source loaded with the deck. A trial costs about 1.7 CPU-s at tt on one core and more when
-eight runs share the machine.
+Pulse trials run with device bypass and a looser truncation error, and runs
+that depend on the wake or clear-hold timers keep the default options with
+step marks over those windows, from a source loaded with the deck. The
+function sequence carries marks 3 ns apart over every clear hold, which
+added about 26 CPU-s to each of its 14 runs.
 
-Every trial checks its own start. ngspice's gmin stepping can end an
-operating point on a state that is no solution without printing an error,
-so no main bias line may move by more than 10 mV in the first 10 ns, while
-every source holds still; a trial that fails runs once more with spice3 gmin
-stepping and stops its bench if it fails again (no trial in the last CI
-run; seven in the one before, all in trim searches at ss_cold and in tt
-sample 9, before RDY was taken from the latch clear). Every latch must also read clear 2 ns before the excursion; a trial
-that fails runs again with the default tolerances (none in the CI run).
+Every trial checks its own start and its result. ngspice's gmin stepping
+can end an operating point on a state that is no solution without printing
+an error, so no main bias line may move by more than 10 mV in the first
+10 ns, while every source holds still; a trial that fails runs again with
+spice3 gmin stepping and then with 3,000 Newton iterations, and stops its
+bench if both fail (two retries in each run at ss_cold in the CI run).
+Every latch must read clear 2 ns before the excursion, and every stage that
+reads set after a pulse must have had its gate above its VR at rest; a
+trial that fails either runs again with the default tolerances (two in the
+CI run, both at ff_hot).
 
 ## Files
 
