@@ -122,9 +122,10 @@ the run that covers it today. A row whose run does not exist yet says so.
      - Trial time was cut first, then trial counts were sized to each row's
        resolution, and the trim search uses the trim's linearity. CI is
        budgeted at 150 CPU-minutes in all.
-     - the CPU time that CI prints beside its wall time (163 CPU-minutes and
-       26 minutes on 8 cores in the last CI run, over the budget and open),
-       and the table of CPU-minutes by bench in the README
+     - the CPU time that CI prints beside its wall time (163 and 209
+       CPU-minutes, 26 and 34 minutes on 8 cores in the last two CI runs of
+       the same design, over the budget and open), and the table of
+       CPU-minutes by bench in the README
    * - T2
      - The trim corrected untrimmed errors from -27% to +77% only, while the
        filter mirrors of stages 3 and 4 spread their thresholds by 23% and

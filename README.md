@@ -41,7 +41,9 @@ every row below is simulated on its extracted netlist.
 ## Results
 
 The figures below come from the CI run (`.ci/run` on a clean clone, 163
-CPU-minutes and 26 minutes on 8 cores), which ended SIGNOFF OPEN on the
+CPU-minutes and 26 minutes on 8 cores; a second run of the same design,
+with only the documents and the reach table's reader changed, gave the same
+figures in 209 CPU-minutes and 34 minutes), which ended SIGNOFF OPEN on the
 macro, with only the two width rows open at ss_cold, and SIGNOFF PASS on the
 other configurations. sentad_core is simulated from its
 extracted netlist (Magic, capacitance only) and sentad_bias, which is not
@@ -191,12 +193,13 @@ signoff/pending, each with its reason and best figure.
 
 A trial is one pulse from its own operating point with CLR asserted, about
 340 ns of transient; the code is read 60 ns after the pulse ends. In the CI
-run, `.ci/run` took 163 CPU-minutes and 26 minutes on 8 cores, over the
-120 CPU-minutes that this part of the work aimed at and over the second
-release's 150 (open items). CPU time on this machine varies by more than a
-third between identical runs: the same 16-trial bisection of one mismatch
-sample took 42 to 70 CPU-s in runs one after the other on an otherwise idle
-machine. The command benches report their own CPU time:
+run, `.ci/run` took 163 CPU-minutes and 26 minutes on 8 cores, and 209
+CPU-minutes and 34 minutes in a second run of the same design an hour
+later, over the 120 CPU-minutes that this part of the work aimed at and over
+the second release's 150 (open items). CPU time on this machine varies by
+more than a third between identical runs: the same 16-trial bisection of
+one mismatch sample took 42 to 70 CPU-s in runs one after the other on an
+otherwise idle machine. The table is from the first run. The command benches report their own CPU time:
 
 | Bench | Runs | CPU-minutes | Trials a run |
 |---|---|---|---|
