@@ -6,7 +6,9 @@ Sentad is a SKY130 hard macro that turns a fast positive overshoot on a
 on VMON and reaches only the bottom plates of MIM capacitors, while every
 transistor runs from a quiet VDD. Firmware reads the code after an ESD or
 burst event, picks a recovery procedure and clears it. A negative pulse on
-VMON leaves the code unchanged.
+VMON of up to 0.5 V and 50 ns (5 ns edges) leaves the code unchanged. The
+return edge of a longer negative pulse acts as a positive step and can set
+the lower stages.
 
 Each of four detector stages couples VMON onto the gate of a sense NMOS
 through a MIM capacitor and sets a current-limited latch when the gate rises
@@ -36,7 +38,9 @@ otherwise. The core is simulated from its extracted layout (Magic,
 capacitance only) and the bias block from its schematic with junction
 areas and estimated wire loads. Rows marked model come from the Verilog-A
 model with the parameters that the model bench measures on the extracted
-core.
+core. The defaults in models/sentad.va are not the measured set of any
+corner, and the model's figures hold with the parameters that the model
+bench measures at the corner in use.
 
 Block diagram
 -------------
@@ -80,7 +84,8 @@ Pins
        power-down
    * - PD
      - input
-     - power-down, active high
+     - power-down, active high, held high while VDD ramps up and released
+       only once VDD and IBIAS have settled
    * - CLR
      - input
      - clear, active high, level sensitive
@@ -224,7 +229,8 @@ with them).
      - 0
      - codes
      - M
-   * - Code changes from negative pulses of 0.1 to 0.5 V
+   * - Code changes from negative pulses of 0.1 to 0.5 V, 50 ns wide with
+       5 ns edges
      -
      - 0
      - 0
@@ -367,7 +373,7 @@ pulse leaves on the gates.
    * - CLR after a TRIM change
      - at least 500
      - ns
-     - design rule (3 mV left of an 80 mV move); the function sequence holds 350 ns and reads right
+     - design rule, not measured in CI; the function sequence holds 350 ns and reads right
    * - Code read after the end of a pulse
      - 150
      - ns
@@ -376,9 +382,15 @@ pulse leaves on the gates.
 A CLR pulse of 20 ns clears the latches, and 300 ns of CLR also re-arms the
 gates after a pulse. A TRIM change moves each reference by up to 80 mV, so
 it is made only while CLR is asserted, and CLR stays asserted at least 500 ns
-after it. IBIAS must be settled before PD falls: a reference stopped in
-power-down that restarts slowly leaves too little current in the trim DACs
-when the wake interval ends.
+after it. 500 ns of CLR leaves part of a move of several codes on the sense
+gates, which recharge through R_sh and the replica, so after a change to a
+lower code the thresholds read high at first. IBIAS must be settled before
+PD falls: a reference stopped in power-down that restarts slowly leaves too
+little current in the trim DACs when the wake interval ends. PD must be high
+while VDD ramps up and may fall only once VDD and IBIAS have settled. The
+start kick of the bias lines acts on a falling edge of PD, so a power-up
+with PD low can leave a false code with RDY high until CLR. sentad_ctrl
+drives PD high from its reset.
 
 Controller
 ----------
@@ -491,16 +503,20 @@ Trim
 ----
 
 Trim is set at 27 C and 1.8 V. The production trim search
-(``python3 -m sentad.trim``) finds each stage's nearest code from set or
-clear answers at chosen amplitudes, one pulse at a time: four pulses at the
-target find the last code that still sets, and one more pulse between that
-code's threshold and the next decides the nearer. It asks the tester for each
-pulse on its standard output (stage, code, amplitude and the four codes to
-apply) and reads ``set`` or ``clear``, or takes the answers from a file, and
-writes the four codes only once every stage is found. The tester holds CLR at
-least 500 ns after each code change, waits for RDY and reads Q 60 ns or more
-after the pulse. The trim bench runs the same search on the simulated macro
-and reads Q 60 ns after each pulse.
+(``python3 -m sentad.trim``) finds each stage's nearest code, when every
+pulse meets settled sense gates, from set or clear answers at chosen
+amplitudes, one pulse at a time: four pulses at the target find the last
+code that still sets, and one more pulse between that code's threshold and
+the next decides the nearer. It asks the tester for each pulse on its
+standard output (stage, code, amplitude and the four codes to apply) and
+reads ``set`` or ``clear``, or takes the answers from a file, and writes the
+four codes only once every stage is found. The tester holds CLR at least 500
+ns after each code change, waits for RDY and reads Q 60 ns or more after the
+pulse. With only 500 ns of CLR and a pulse soon after RDY, the gates have
+not settled after a change to a lower code, and the search can end one code
+below the nearest. The trim bench runs the same search on the simulated
+macro, where each pulse starts from an operating point solved at its code
+and so meets settled gates, and reads Q 60 ns after each pulse.
 
 A threshold follows K (2.75 + code), so a step is about 9% of the threshold
 at code 8 and the nearest code leaves up to about 4.5%.

@@ -1,4 +1,4 @@
-"""Nearest trim code of each stage, searched on the simulated macro or through a tester."""
+"""Trim code of each stage, searched on the simulated macro or through a tester."""
 
 import argparse
 import sys
@@ -21,6 +21,11 @@ The tester holds the part at 27 C with VDD and VMON at 1.8 V. For each pulse it 
 loads the trim word (TRIM1 first) and keeps CLR for at least 500 ns after that, releases CLR,
 waits for RDY, then raises VMON by the amplitude (in V) through 50 ohm with 5 ns edges for 50 ns.
 The answer is set when Q of that stage (stage 1 is Q[0]) reads 1 at 150 ns after the pulse.
+
+The search finds each stage's nearest code when every pulse meets settled sense gates. 500 ns of
+CLR leaves part of a move of several codes on the gates, so after a change to a lower code the
+thresholds read high at first. With 500 ns of CLR and a pulse soon after RDY, the search can end
+one code below the nearest.
 
 An answer file can stand in for the tester. Each line holds one answer in order, either the word
 set or clear alone or after the exact request that it answers. Lines that start with # are skipped.

@@ -61,7 +61,7 @@ figure, given where the limit is not a count of zero.
 | thr4_trimmed | within 20% | -4.7% and +4.7% | tt, -20 C, 1.98 V and ss_cold, -20 C, 1.62 V | 4.3 |
 | untrimmed error (printed) | none | +4.7, +1.6, -1.6, -4.7% at tt; +14.1, +10.9, +7.8, +4.7% at ss_cold; -4.7, -7.8, -10.9, -14.1% at ff_hot | code 8, each corner's own supply and temperature | |
 | code_monotonic | 0 codes | 0 | every corner | |
-| negative_immunity | 0 codes | 0 (gate share after the return edge 0.52 to 0.72) | every corner | |
+| negative_immunity | 0 codes | 0 (gate share after the return edge 0.52 to 0.72) | every corner, 50 ns pulses with 5 ns edges | |
 | code_monotonic_mismatch | 0 codes | 0 | tt, 10 samples | |
 | negative_immunity_mismatch | 0 codes | 0 | tt, 10 samples | |
 | ramp_rejection | 0 codes | 0 (gate share 0.57 to 0.78) | every corner | |
@@ -137,7 +137,7 @@ met.
 | VMON | input | monitored rail, 1.62 to 1.98 V, reaches MIM bottom plates only |
 | VDD, VSS | supply | quiet supply, 1.62 to 1.98 V |
 | IBIAS | input | 1 uA sunk from the SoC reference, pin near 0.6 V, held at VDD in power-down |
-| PD | input | power-down, active high |
+| PD | input | power-down, active high, held high while VDD ramps up |
 | CLR | input | clear, active high, level sensitive |
 | TRIM1[3:0] to TRIM4[3:0] | input | per-stage threshold trim, code 8 nominal, changed only while CLR is asserted |
 | Q[3:0] | output | thermometer code, Q[0] is the 0.20 V stage, 1 means detected |
@@ -145,18 +145,26 @@ met.
 
 IBIAS must be settled before PD falls. A reference that is stopped in
 power-down and restarts slowly leaves too little current in the trim DACs
-when the wake interval ends, so bits could set while RDY is high. A trim
-change is made only while CLR is asserted, and CLR is held for at least
-500 ns after it so that the bypass switches settle the sense gates. The
-controller sentad_ctrl does both: it holds PD until its reference-ready
-input is asserted, and a trim load keeps CLR for 25 clocks of 50 MHz after
-the code changes. The datasheet (doc/datasheet.rst) gives the timing, the
-controller's ports and the firmware sequence.
+when the wake interval ends, so bits could set while RDY is high. PD must
+also be high while VDD ramps up, and fall only once VDD and IBIAS have
+settled. The start kick of the bias lines acts on a falling edge of PD, so
+a power-up with PD low can leave a false code with RDY high until CLR. A
+trim change is made only while CLR is asserted, and CLR is held for at
+least 500 ns after it. That much CLR leaves part of a move of several codes
+on the sense gates, so after a change to a lower code the thresholds read
+high at first. The controller sentad_ctrl drives PD high from its reset
+until its reference-ready input is asserted, and a trim load keeps CLR for
+25 clocks of 50 MHz after the code changes. The datasheet
+(doc/datasheet.rst) gives the timing, the controller's ports and the
+firmware sequence.
 
 ## Running
 
 `make` compiles the model with OpenVAF into build/models/sentad.osdi and
 runs the function bench at the typical corner and prints its code table.
+The defaults of the model's parameters in models/sentad.va are not the
+measured set of any corner, and the model's figures hold with the
+parameters that the model bench measures at the corner in use.
 `make layout` draws the core into build/layout with Magic. `make test` runs
 the Python tests and then `signoff run` on every configuration in signoff/
 (the macro with the model, the controller and its flow, the drawn core with
