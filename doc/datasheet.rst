@@ -84,8 +84,7 @@ Pins
        power-down
    * - PD
      - input
-     - power-down, active high, held high while VDD ramps up and released
-       only once VDD and IBIAS have settled
+     - power-down, active high
    * - CLR
      - input
      - clear, active high, level sensitive

@@ -137,7 +137,7 @@ met.
 | VMON | input | monitored rail, 1.62 to 1.98 V, reaches MIM bottom plates only |
 | VDD, VSS | supply | quiet supply, 1.62 to 1.98 V |
 | IBIAS | input | 1 uA sunk from the SoC reference, pin near 0.6 V, held at VDD in power-down |
-| PD | input | power-down, active high, held high while VDD ramps up |
+| PD | input | power-down, active high |
 | CLR | input | clear, active high, level sensitive |
 | TRIM1[3:0] to TRIM4[3:0] | input | per-stage threshold trim, code 8 nominal, changed only while CLR is asserted |
 | Q[3:0] | output | thermometer code, Q[0] is the 0.20 V stage, 1 means detected |
@@ -162,9 +162,6 @@ firmware sequence.
 
 `make` compiles the model with OpenVAF into build/models/sentad.osdi and
 runs the function bench at the typical corner and prints its code table.
-The defaults of the model's parameters in models/sentad.va are not the
-measured set of any corner, and the model's figures hold with the
-parameters that the model bench measures at the corner in use.
 `make layout` draws the core into build/layout with Magic. `make test` runs
 the Python tests and then `signoff run` on every configuration in signoff/
 (the macro with the model, the controller and its flow, the drawn core with
@@ -182,7 +179,10 @@ signoff/crossed at the corner crossings that the locked corners do not
 visit. `make records` runs the long records on the model (trim curves,
 threshold against pulse width and against the spacing after a first pulse,
 EFT bursts) with the parameters that the model bench measures at
-`RECORD_CORNER` (tt by default), into doc/records. `make plots` draws the
+`RECORD_CORNER` (tt by default), into doc/records. The defaults of the
+model's parameters in models/sentad.va are not the measured set of any
+corner, and the model's figures hold with the parameters that the model
+bench measures at the corner in use. `make plots` draws the
 datasheet's plots from a signoff run of the macro in `SPEC_DIR` (by default
 build/signoff/sentad/spec) and the layout's picture. It needs matplotlib,
 which the design machines do not carry, for example in a virtual
